@@ -1,0 +1,54 @@
+# coign and bg_ua: make builds every layout and netlist, make test runs the tests and the sign-off
+
+SHELL := /bin/bash
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LIBRARY := coign.tcl $(wildcard coign/*.tcl)
+
+CASES := q q_bare q24 q_small
+CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
+
+.PHONY: all cases test tests signoff pending verdicts tools clean
+
+all: cases
+
+tools:
+	@for tool in magic netgen ngspice tclsh signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -f "$(MAGICRC)" || { echo "missing PDK: no $(MAGICRC) (set PDK_ROOT)"; exit 1; }
+
+cases: tools $(CASE_FILES)
+
+# Magic exits 0 after a script error, so the runner sets the code and the
+# outputs are checked here as well.
+build/cases/%.mag: tests/cases/%.tcl tests/run_case.tcl $(LIBRARY)
+	@mkdir -p build/cases
+	COIGN_OUT=build/cases COIGN_CASE=$< $(MAGIC) tests/run_case.tcl </dev/null >build/cases/$*.log 2>&1 \
+	    || { tail -n 20 build/cases/$*.log; exit 1; }
+	@test -f build/cases/$*.spice -a -f build/cases/$*.lef || { echo "$*: no .spice or .lef written"; exit 1; }
+
+test: cases
+	@$(MAKE) --no-print-directory tests signoff pending verdicts
+
+tests:
+	@$(MAGIC) tests/run.tcl </dev/null >build/tests.log 2>&1; status=$$?; \
+	    grep -E '^(pass|FAIL|miss|note) |^[0-9]+ passed, [0-9]+ failed$$' build/tests.log; \
+	    grep -qE '^[0-9]+ passed, [0-9]+ failed$$' build/tests.log \
+	        || { echo "the tests did not finish"; tail -n 20 build/tests.log; exit 1; }; \
+	    exit $$status
+
+signoff:
+	@signoff run signoff/coign.toml 2>&1 | tee build/signoff-coign.out; exit $${PIPESTATUS[0]}
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+verdicts:
+	@grep -h '^SIGNOFF ' build/signoff-*.out
+	@echo "tests: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests.log | tail -n 1)"
+
+clean:
+	rm -rf build

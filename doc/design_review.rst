@@ -1,0 +1,224 @@
+Design review
+=============
+
+The architecture of coign and bg_ua was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the architecture.
+They worked concrete cases through it with pencil-and-paper estimates and in small ngspice runs on the kit's models.
+Each row below is a fault they could show with a failing case, together with the fix and the test or run that covers it.
+
+First review
+------------
+
+Findings R1 to R8 are serious and R9 to R20 are lesser.
+Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ratio, so its mirror weights and noise split are the ones for n = 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - In the vref_spread run (tt, 27 °C, 40 samples) the budget came out at 0.76 % to 1.06 % sigma against the 0.5 % limit, because a 0.69 by 28.9 µm resistor unit has 1.04 % mismatch rather than 0.67 %, Rs and the cascode load were left out and the mirror weighs 1.9 times one device.
+       A 40-sample sigma scatters by 11 %, so even 0.48 % would fail about one draw in three.
+     - Serious
+     - The budget is rebuilt from the kit's mismatch coefficients and simulated weights with a 0.40 % target.
+       The PNP ratio becomes 1:24 in centroid5x5, resistor units are 1.41 µm wide, MP1 to MP3 are at least 1,600 µm² with I·Rs near 0.3 V, the input pair is at least 4,000 µm² a side, the folding sinks are degenerated and the load is budgeted.
+     - The sizing script's spread budget table, a 40-sample run on the schematic before any bg_ua layout, and the vref_spread row after extraction.
+     - The 1:24 array in centroid5x5 is built and signed off as a coign case (the pnp_array cases in signoff/coign.toml).
+       The rest is open: comes with ``open:sizing:hand_sizing`` (the budget table) and ``bg_ua:spec:vref_spread`` (the 40-sample run).
+   * - R2
+     - A 400 µm² nfet_01v8 folding sink at 0.4 µA needs L near 74 µm for strong inversion, but the model bins stop at 20.2 µm and ngspice stops every bench with "could not find a valid modelname".
+       At 20 by 20 µm the sink runs at a gm/Id of 21 per volt and its input-referred offset grows from 0.08 % to about 0.5 % of VREF.
+     - Serious
+     - coign::device, coign::pair and coign::mirror take -stack N and draw N legal gates in series.
+       The SPICE writer repeats the series instances.
+     - Stacked device, pair and mirror cases in signoff/coign.toml, and the sink's line in the sizing script's spread budget.
+     - open: comes with ``open:library:device``, ``open:library:pair``, ``open:library:mirror`` and ``open:sizing:hand_sizing``
+   * - R3
+     - At -40 °C the static bench finds the zero-current state at every corner.
+       In a small core a .nodeset on VG alone left VREF near 1e-20 V at every temperature, nodesets at the 27 °C values were dead at -40 °C and ``dc temp -40 125 5`` was dead from its first point, so the guard withholds five binding figures.
+     - Serious
+     - Static figures come only from the live state, reached through the circuit's own start-up by a supply ramp (optran or a transient ahead of the measurement) or by nodesets on every core and amplifier node at that temperature's values.
+       Temperature sweeps start at 27 °C and step outward, and the guard stays.
+     - The static bench at -40 °C on every corner, and a bench test in which the guard refuses a dead state.
+     - open: comes with the benches of ``open:block:bg_ua_schematic`` and the static rows ``bg_ua:spec:supply_current``, ``bg_ua:spec:tc``, ``bg_ua:spec:line_regulation``, ``bg_ua:spec:psrr`` and ``bg_ua:spec:vref_level``
+   * - R4
+     - At tt, R1 sized from m = 25.6 comes to 49 units and gave a box TC of 156 ppm/°C in a small core with an ideal amplifier.
+       The box optimum lay at 44 to 45 units (29 ppm/°C) because the box method wants the VREF peak near 40 to 55 °C, and one unit of R1 moved the TC by 25 to 35 ppm/°C.
+     - Serious
+     - The derivation of m = 25.6 stays as the starting point.
+       The sizing script then picks the R1 count with the lowest simulated box TC from -40 °C to 125 °C and prints TC against count.
+     - The sizing script's table of TC against R1 count, and the tc row.
+     - open: comes with ``open:sizing:hand_sizing`` and ``bg_ua:spec:tc``
+   * - R5
+     - coign::check on ``coign::mirror bias -ratios {1 1 2 2 4}`` cannot pass a centroid test, because the reference, IB1 and IB2 are one unit each and only one unit can sit at the centre.
+       An ab pair likewise has its two centroids one pitch apart.
+     - Serious
+     - The mirror draws each unit as two half-width fingers in mirror-symmetric order, so every group's centroid falls on the centre.
+       The centroid test applies only where the cell's intent claims a common centroid, and a resistor group of odd count takes an odd column count.
+     - Rule check cases on the mirror, the pair and the resistor array.
+     - open: comes with ``open:library:mirror``, ``open:library:pair``, ``open:library:res_array`` and ``open:library:check``
+   * - R6
+     - With a diode-connected M4 the well node VW sits a VSG below VDD while MP3's source is only I·Rs below it, so the well junction is forward-biased at every corner.
+       At ff and 125 °C it passes 11 nA (3.7 % of MP3's current, about 180 ppm/°C of TC), and at ss, -40 °C and 1.62 V M5 is left 20 mV of drain voltage and the loop is dead.
+     - Serious
+     - VW must stay between MP3's source and VDD at every corner, with a junction current of at most 0.1 % of MP3's current at ff and 125 °C.
+       M4 becomes a current-source load that holds VW there, and its departure from gm5/gm4 is recorded.
+       M5's current into R2 enters the sizing and the VREF checker.
+       The replica gate bias chosen for M5 at this point is replaced by the rule of case 9.3.
+     - The regulated variant's benches, which print the well's forward bias at ff, 125 °C and at ss, -40 °C, and the sign-off run of bg_ua-regulated.
+     - open: comes with ``open:block:regulated``
+   * - R7
+     - (a) With R0 cut to two segments a bench reaches only the nets labelled in the top cell, ngspice drops a .nodeset on a missing node with a warning and the operating point can go dead, so the tc row fails by a missing figure, which is no catch.
+       (b) With the start-up drain open at ss and -40 °C a dead VREF is within 1 % of its own final value from the start, so settle_us is near zero and the startup row passes.
+     - Serious
+     - VG, VA, VB, Q2's emitter net and, in the regulated variant, VW are labelled on metal in bg_ua's top cell.
+       Settling is measured over at least 200 µs against the live VREF of a forced operating point in the same deck, and a final VREF below 0.3 V prints the simulated time as settle_us.
+     - The r0_two_segments and startup_drain_open fault entries caught in CI, and a bench test on a schematic copy with the start-up drain open.
+     - open: comes with ``open:fault:r0_two_segments``, ``open:fault:startup_drain_open``, ``open:block:bg_ua_layout``, ``bg_ua:spec:tc`` and ``bg_ua:spec:startup``
+   * - R8
+     - Once both variants exist every landing runs past 60 minutes.
+       On the first estimates one variant took 35 minutes and two took 70, before the coign cases, the build, the tests and the installs.
+     - Serious
+     - The regulated variant gets a separate configuration (bg_ua-regulated) with no fault entries, and the two spec faults are planted once, on the base variant.
+       bg_ua extracts with parasitics "c" because wire resistance is negligible beside the resistor units, and the coign faults run the rule check alone.
+       Each part has a budget on the 8-core machine (bg_ua 25 minutes, bg_ua-regulated 15, coign 10, build and tests 5).
+     - The wall and CPU minutes of each part, recorded in doc/ci_budget.md at every landing that changes them, with the bench times first taken on the schematic.
+     - open: doc/ci_budget.md comes with the benches (``open:block:bg_ua_schematic`` and ``open:block:regulated``)
+   * - R9
+     - The mismatch bench printed three temperatures a sample, but the 40-sample statistic of the vref_spread row takes one value a sample.
+     - Lesser
+     - The mismatch bench runs at 27 °C only.
+     - The mismatch bench and the vref_spread row.
+     - open: comes with ``open:block:bg_ua_schematic`` and ``bg_ua:spec:vref_spread``
+   * - R10
+     - Each bias ratio was taken against the reference current, which the extracted netlist does not expose, so no ratio could be measured after extraction.
+     - Lesser
+     - Each ratio is the output's unit current over the mean unit current of all five outputs, ``(I_k / r_k) / (ΣI / Σr)``.
+     - bias_ratio1 to bias_ratio5 from the mismatch bench on the extracted netlist.
+     - open: comes with ``open:block:bias_tree``
+   * - R11
+     - The noise stretch row asks for 100 µVrms from 10 Hz to 100 kHz, but the core alone gave 243 µVrms (Q1's flicker noise 157 µV, the eight Q2 units 129 µV, R0 105 µV), 193 µV of it below 10 kHz.
+     - Lesser
+     - None within 5 µA of supply current.
+       The row stays printed as an expected miss, and the datasheet gives the analysis.
+     - The noise bench's noise_uvrms row and the noise analysis in the datasheet.
+     - open: comes with ``open:view:datasheet``
+   * - R12
+     - Bias units sized for 1 % current sigma miss the 1 % ratio rows, because a ratio carries both the output and the reference and weak inversion is 1.3 times worse at -40 °C.
+     - Lesser
+     - Each unit is sized for 0.55 % at -40 °C (about 500 µm²).
+     - The bias_ratio rows of the mismatch bench.
+     - open: comes with ``open:block:bias_tree``
+   * - R13
+     - At ss, -40 °C and 1.62 V the input pair's source sits at 1.46 to 1.52 V, which drives a degenerated tail into triode.
+     - Lesser
+     - The tail is a wide undegenerated pfet_01v8_lvt in weak inversion.
+     - The static bench at the low end of the line sweep, and the crossing run at ss, -40 °C and 1.62 V.
+     - open: comes with ``open:block:bg_ua_schematic``, ``bg_ua:spec:line_regulation`` and ``open:study:crossings``
+   * - R14
+     - A supply dip and slow supply ramps were not benched, and a mismatched sample could sit in the zero state in the mismatch bench.
+     - Lesser
+     - The startup bench prints settle_us again for a second ramp after 50 µs at 0 V, the startup_slow stretch row covers a 1 ms ramp, and the mismatch bench reaches its state through the circuit's own start-up.
+     - The startup row with both ramps, the startup_slow row and the mismatch bench.
+     - open: comes with ``open:block:bg_ua_schematic``, ``bg_ua:spec:startup`` and ``bg_ua:spec:vref_spread``
+   * - R15
+     - ngspice drops res_xhigh_po's tc1 of -2.47e-3 per K because the kit writes the resistor body as a voltage-dependent expression.
+       The flat bias outputs and the supply current margin at 125 °C therefore hold in simulation only.
+     - Lesser
+     - The sizing script computes the supply current at 125 °C with tc1 applied (about 31 % higher, near 4.1 µA), and the datasheet states the caveat.
+       The effect on TC is case 9.2.
+     - The sizing script's supply current at 125 °C and the datasheet.
+     - open: comes with ``open:sizing:hand_sizing``, ``open:view:datasheet`` and ``bg_ua:spec:supply_current``
+   * - R16
+     - A compensation capacitor Cc of 8 to 10 pF and a resistor array of 12,000 to 20,000 µm² push bg_ua past the 0.04 mm² area stretch row.
+     - Lesser
+     - Cc may be a MOS capacitor where its voltages allow.
+       The area estimate was raised to about 55,000 µm², and the binding rows come first.
+     - The area row of the bg_ua sign-off once the layout exists.
+     - open: comes with ``open:library:cap`` and ``open:block:bg_ua_layout``
+   * - R17
+     - The loop time constant at 125 °C is near 12 µs, so 1 % settling takes about 57 µs, and the larger input pair that R1 asks for slows it further.
+     - Lesser
+     - Before layout the sizing study must show start-up under 60 µs at the chosen pair size, on the schematic at every corner.
+       The core current is the lever, within the supply budget.
+     - The startup bench on the schematic at every corner before layout, and the startup row after extraction.
+     - open: comes with ``open:sizing:hand_sizing``, ``open:block:bg_ua_schematic`` and ``bg_ua:spec:startup``
+   * - R18
+     - A negative case of the rule check listed in signoff/coign.toml would fail the coign sign-off on purpose at every landing.
+     - Lesser
+     - signoff/coign.toml lists only the good cases.
+       The rule check's tests build their negative cases into a folder of their own.
+     - The rule check's tests and the case list of signoff/coign.toml.
+     - open: comes with ``open:library:check``
+   * - R19
+     - In the regulated variant M5's current flows into R2, so a VREF checker that leaves it out reports a false mismatch.
+     - Lesser
+     - The checker's formula includes M5's current into R2 in the regulated variant.
+     - The VREF checker run on the regulated variant.
+     - open: comes with ``open:checker:vref_formula`` and ``open:block:regulated``
+   * - R20
+     - A configuration of kind cells treats each cell as a row cell by default, which an analog primitive is not.
+     - Lesser
+     - Every coign case and every one-cell configuration of coign::check sets row = false.
+     - The case list of signoff/coign.toml and the configuration that coign::check writes.
+     - Every case in signoff/coign.toml sets row = false.
+       The one-cell configuration of coign::check is open: comes with ``open:library:check``.
+
+Second review
+-------------
+
+A second review found the four cases below by reading the architecture and the specification, and none of them has been simulated yet.
+Each concerns a part that is still to be built, so its rule goes into the description of that part and the case stands on the pending list until the run in its row has been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 24 16 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 9.1
+     - Below PNP turn-on, branches A and B are equal 4.4 MΩ resistors (R1a and R1b), so VA equals VB at any current and offset alone steers the loop.
+       With 1 mV that makes VB look high (about one sigma of MP1 and MP2 mismatch), the loop recovers only near 89 nA a branch at 27 °C or 140 nA at -40 °C, and if the core copy releases MS before that the amplifier raises VG and VREF falls to zero for good.
+     - Serious.
+       Dies with enough offset are dead at start-up, while the startup bench, which has no mismatch, still passes.
+     - MS is released only above the core current at which the PNPs carry most of the branch current at -40 °C, with margin.
+       The startup bench runs with the 3-sigma input-referred offset (amplifier, mirror and R1) forced in both signs.
+     - The startup bench with the offset forced in both signs, and the startup row.
+     - open: not built yet (``open:block:bg_ua_schematic``, ``bg_ua:spec:startup``)
+   * - 9.2
+     - The box-TC search tunes R1 on resistors that ngspice keeps flat, but on silicon tc1 makes the PTAT current 1.32 times the simulated value at 125 °C and 0.86 times at -40 °C.
+       VEB then moves by +9.5 mV and -3.1 mV, VREF by +5.0 mV and -1.6 mV through R2/R1 = 17/32, and the 6.7 mV tilt on 0.67 V over 165 °C is about 60 ppm/°C.
+     - Serious.
+       A typical die sits at the TC limit on silicon, while the tc row and the formula checker, which uses the simulated VBE, both show a low figure.
+     - The sizing script runs a second TC with res_xhigh_po's tc1 applied to every resistor value at each temperature.
+       It picks the R1 count that meets 60 ppm/°C both with and without tc1, and the second figure is kept as a project row.
+     - The sizing script's second TC figure, kept as a row of the project's configuration beside the tc row.
+     - open: not built yet (``open:sizing:hand_sizing``, ``bg_ua:spec:tc``)
+   * - 9.3
+     - M5 senses only the difference between its gate bias and VREF, and a replica that moves with the supply by the same amount d as VREF gives e = d - T(e - d), so the error stays e = d for any loop gain T.
+       A replica derived from VREF itself makes the gate follow the source, and M5 senses nothing.
+     - Serious.
+       The regulated option does nothing, and because the base core already meets every row this shows only in the final comparison, after a second layout.
+     - M5's gate bias comes from a node whose supply sensitivity is well below that of VREF.
+       Before the regulated layout is drawn, a schematic run must show that closing the loop reduces the line error of VREF.
+     - The schematic run of line error with the loop open and closed, then the line_regulation and psrr rows of bg_ua-regulated against the base variant.
+     - open: not built yet (``open:block:regulated``)
+   * - 9.4
+     - The request calls ``coign::guardring -around {q ota_in} -type ptap`` with no cell name and no parent, and then ``coign::check q``.
+       If the ring is rejected or written to a cell of its own, q holds no ring in its geometry or intent, so with one ring side removed ``coign::check q`` still passes, and the planted ring fault runs on a cell of the project's choosing and does not show it.
+     - Serious.
+       An open guard ring passes the check.
+     - An unnamed guardring call draws the ring in the cell being edited, which must contain the named cells as placed instances.
+       The ring records the cells it guards as intent, and coign::check of a cell checks every ring recorded around it.
+       The request's script is tested verbatim with one ring side removed.
+     - A rule check test that runs the request's script verbatim with one ring side removed, which coign::check q must fail.
+     - open: not built yet (``open:library:guardring``, ``open:library:check``)
