@@ -83,6 +83,7 @@ namespace eval coign {
         intent device $device
         intent size $size
         intent groups {E1 EN}
+        intent substrate C
         return [cell_end]
     }
 
