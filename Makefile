@@ -6,10 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY := coign.tcl $(wildcard coign/*.tcl)
 
-CASES := q q_bare q24 q_small
+CASES := q q_bare q24 q_small guard_q guard_q24_ntap
 CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
 
-.PHONY: all cases test tests signoff pending verdicts tools clean
+.PHONY: all cases rules test tests signoff pending verdicts tools clean
 
 all: cases
 
@@ -28,6 +28,14 @@ build/cases/%.mag: tests/cases/%.tcl tests/run_case.tcl $(LIBRARY)
 	COIGN_OUT=build/cases COIGN_CASE=$< $(MAGIC) tests/run_case.tcl </dev/null >build/cases/$*.log 2>&1 \
 	    || { tail -n 20 build/cases/$*.log; exit 1; }
 	@test -f build/cases/$*.spice -a -f build/cases/$*.lef || { echo "$*: no .spice or .lef written"; exit 1; }
+
+# the layout rule check alone, as the planted layout faults run it
+rules: cases
+	@tclsh tests/layout_check_all.tcl build/cases $(CASES)
+
+# ring cases place cells that other cases wrote
+build/cases/guard_q.mag: build/cases/q.mag
+build/cases/guard_q24_ntap.mag: build/cases/q24.mag
 
 test: cases
 	@$(MAKE) --no-print-directory tests signoff pending verdicts

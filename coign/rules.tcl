@@ -12,6 +12,7 @@ namespace eval coign {
         mcon.size           0.17 \
         met1.width          0.14 \
         met1.space          0.14 \
+        met1.space.wide     0.28 \
         via1.size           0.15 \
         met2.width          0.14 \
         met2.space          0.14 \
@@ -24,6 +25,7 @@ namespace eval coign {
         nwell.tap.enc       0.18 \
         nwell.ptap.space    0.13 \
         tap.width           0.41 \
+        polyres.diff.space  0.48 \
     ]
 
     # Emitter sides that Magic extracts as the kit's two fixed pnp_05v5 models

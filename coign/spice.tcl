@@ -15,6 +15,9 @@ namespace eval coign {
     proc spice_text {name ports lines} {
         variable cell
         set text "* $name, drawn by [dict get $cell command]\n"
+        if {[dict exists $cell prelude]} {
+            append text [dict get $cell prelude]
+        }
         append text ".subckt $name [join $ports]\n"
         foreach line $lines {
             append text $line\n

@@ -61,7 +61,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - The mirror draws each unit as two half-width fingers in mirror-symmetric order, so every group's centroid falls on the centre.
        The centroid test applies only where the cell's intent claims a common centroid, and a resistor group of odd count takes an odd column count.
      - Rule check cases on the mirror, the pair and the resistor array.
-     - open: comes with ``open:library:mirror``, ``open:library:pair``, ``open:library:res_array`` and ``open:library:check``
+     - The PNP arrays are covered: the centroid rule of the layout rule check fails q_centre_moved (tests/layout_check.tcl, layout_check_rule_cases_built) and passes q, q_bare, q24 and q_small.
+       open: the mirror, the pair and the resistor array come with ``open:library:mirror``, ``open:library:pair`` and ``open:library:res_array``
    * - R6
      - With a diode-connected M4 the well node VW sits a VSG below VDD while MP3's source is only I·Rs below it, so the well junction is forward-biased at every corner.
        At ff and 125 °C it passes 11 nA (3.7 % of MP3's current, about 180 ppm/°C of TC), and at ss, -40 °C and 1.62 V M5 is left 20 mV of drain voltage and the loop is dead.
@@ -154,7 +155,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - signoff/coign.toml lists only the good cases.
        The rule check's tests build their negative cases into a folder of their own.
      - The rule check's tests and the case list of signoff/coign.toml.
-     - open: comes with ``open:library:check``
+     - done: signoff/coign.toml lists only good cells, and tests/rule_cases.tcl builds the five negative cases in build/tests/rule_cases/, where tests/layout_check.tcl judges them
    * - R19
      - In the regulated variant M5's current flows into R2, so a VREF checker that leaves it out reports a false mismatch.
      - Lesser
@@ -166,8 +167,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Lesser
      - Every coign case and every one-cell configuration of coign::check sets row = false.
      - The case list of signoff/coign.toml and the configuration that coign::check writes.
-     - Every case in signoff/coign.toml sets row = false.
-       The one-cell configuration of coign::check is open: comes with ``open:library:check``.
+     - done: every case in signoff/coign.toml sets row = false, and the test check_passes_q reads row = false in the configuration that coign::check writes
 
 Second review
 -------------
@@ -217,8 +217,87 @@ Each concerns a part that is still to be built, so its rule goes into the descri
        If the ring is rejected or written to a cell of its own, q holds no ring in its geometry or intent, so with one ring side removed ``coign::check q`` still passes, and the planted ring fault runs on a cell of the project's choosing and does not show it.
      - Serious.
        An open guard ring passes the check.
-     - An unnamed guardring call draws the ring in the cell being edited, which must contain the named cells as placed instances.
-       The ring records the cells it guards as intent, and coign::check of a cell checks every ring recorded around it.
-       The request's script is tested verbatim with one ring side removed.
-     - A rule check test that runs the request's script verbatim with one ring side removed, which coign::check q must fail.
-     - open: not built yet (``open:library:guardring``, ``open:library:check``)
+     - The unnamed call writes a cell of its own, ``guard_`` followed by the guarded cells' names, which places the named cells in a row and records them in ``coign_rings``.
+       coign::check of a cell finds every ring cell in its folder that names it, and puts those cells through signoff's drc and lvs and through the rule check with it.
+       Drawing into a cell being edited was set aside, because the request's script has no such cell and would be refused.
+     - The test check_q_fails_with_ring_side_removed (tests/check.tcl) draws the unnamed ring around q with a copy of coign patched by the guardring_side_removed fault, and coign::check q must fail on the ring of guard_q while its drc and lvs pass.
+     - fixed for q alone. open: the request's script verbatim needs the pair ota_in (``open:library:pair``)
+
+Review of the guard ring change
+-------------------------------
+
+Defining the unnamed ring call (case 9.4) changed the plan for coign::guardring and coign::check, so the changed part was reviewed again against the request alone.
+The rows below are what that review found by reading, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - G1
+     - With the rule check run only on the case cells, a ring side or the dummies removed inside bg_ua pass DRC, LVS and ``coign::check bg_ua``, because bg_ua records no ring or dummy of its own.
+     - Serious
+     - The rule check of a parent must reach the intent of every cell it places, and both layout faults must also run on the bg_ua build.
+     - The layout faults on bg_ua.
+     - open: comes with ``open:block:bg_ua_layout``
+   * - G2
+     - ``coign::check q`` after the request's ring call judged only q in signoff, so the ring cell's own geometry had no DRC or LVS.
+     - Serious
+     - coign::check puts every ring cell that names the cell through signoff's drc and lvs with it, and returns the list of cells it judged.
+     - The tests check_passes_q (cells q and guard_q) and check_judges_rings_around_cell (the configuration lists the ring cells).
+     - fixed
+   * - G3
+     - A flood fill on a 5 nm raster of a ring cell is far too large to run, and a coarser raster hides a 5 nm gap.
+     - Serious
+     - The fill runs on a grid made of the rectangle edges, so a 5 nm gap is a cell of its own.
+     - The tests layout_check_ring_one_step_gap and the case ring_gap of tests/rule_cases.tcl.
+     - fixed
+   * - G4
+     - Four ring sides that meet only at their corners block a fill that moves only across edges, while Magic leaves the ring open there.
+     - Serious
+     - Free space may also move diagonally where two tap shapes share only a corner.
+     - The tests layout_check_ring_corner_only and layout_check_corner_is_no_connection.
+     - fixed
+   * - G5
+     - Inside an ntap ring, two placed cells whose substrate ports are relabelled apart (q_C and bias_VSS) are two ports of one extracted node, and LVS fails.
+     - Serious
+     - Every substrate port joins one node, the ring net of a ptap ring or the port VSS of an ntap ring cell, and a placed cell that records no substrate port is refused.
+       Two ptap ring cells with different nets placed in one parent still meet in the substrate.
+     - The tests netlist_guard_q24_ntap and refuse_ring_around_cell_without_substrate.
+     - fixed for one ring cell. open: two rings in one parent come with ``open:block:bg_ua_layout``
+   * - G6
+     - A ptap ring 0.28 µm from a resistor array's box breaks the 0.48 µm spacing of a poly resistor to tap (poly.9).
+     - Serious
+     - The ring keeps the widest of the spacings that can meet it at the box edge, 0.48 µm with the poly resistor rule.
+     - A ring case around a resistor array, with the array.
+     - open: comes with ``open:library:res_array``
+   * - G7
+     - A dummy count taken from what the generator drew passes when no dummy is drawn, and a count alone passes dummies drawn in a block beside the array.
+     - Serious
+     - The check derives the count from the recorded option and pattern and looks for a dummy at each lattice place of the outer ring, and takes unit centres from the emitter geometry rather than the device point.
+     - The pnp_dummies_deleted fault and the cases q_dummy_missing and q_dummy_on_en.
+     - fixed
+   * - G8
+     - A resistor dummy with both ends tied still has its body on the substrate, so "every terminal on one net" never holds for it.
+     - Lesser
+     - A dummy rule for each device kind, where every terminal but the body shares one net.
+     - The rule check cases of the resistor array.
+     - open: comes with ``open:library:res_array``
+   * - G9
+     - A ring cell with an unreadable ``coign_rings`` drops out of the search, and ``coign::check q`` passes without a ring.
+     - Lesser
+     - An unreadable ring property anywhere in the folder stops coign::check with an error, and the result names the cells judged.
+     - The tests rings_search_stops_at_garbled_cell and rings_refuses_* (tests/check.tcl).
+     - fixed
+   * - G10
+     - ``-name bias`` overwrites the mirror's own files, and two calls can default to the same name (``{q_ota in}`` and ``{q ota_in}``), and two placed cells can relabel to the same port.
+     - Lesser
+     - A ring may replace only a ring cell around the same cells, and a relabelled port that repeats a port is refused.
+     - The test refuse_ring_over_another_cell.
+       The repeated relabel has no test yet, because it needs two cells whose names and ports collide.
+     - fixed

@@ -1,7 +1,7 @@
 # pnp_array: bad input, extracted devices and written netlists
 
 # Device list of a Magic netlist: model, then E1, EN and dummy counts
-proc count_devices {text} {
+proc count_devices {text {nets {C C B B E1 E1 EN EN}}} {
     set counts [dict create]
     set devices 0
     foreach line [split $text \n] {
@@ -12,6 +12,11 @@ proc count_devices {text} {
             error "can't read device line \"$line\""
         }
         lassign $line instance collector base emitter model
+        foreach terminal {collector base emitter} {
+            if {[dict exists $nets [set $terminal]]} {
+                set $terminal [dict get $nets [set $terminal]]
+            }
+        }
         if {![string match sky130_fd_pr__pnp_05v5_* $model]} {
             error "unexpected device $model in \"$line\""
         }

@@ -49,11 +49,14 @@ proc expect {condition message} {
 
 # Bad input: the call must fail, its message must hold every given word,
 # and the out folder must be left as it was.
-proc refused {script words} {
-    global scratch
+proc refused {script words {seeds {}}} {
+    global scratch cases
     set out [file join $scratch refused]
     file delete -force $out
     coign::setup -out $out
+    foreach seed $seeds {
+        file copy [file join $cases $seed.mag] [file join $cases $seed.spice] $out
+    }
     set before [lsort [glob -nocomplain -directory $out *]]
     set status [catch {uplevel #0 $script} message]
     coign::abandon
@@ -76,6 +79,9 @@ proc extract_case {name} {
         error "no built layout $mag"
     }
     file copy -force $mag $folder
+    foreach {- child} [regexp -all -inline -line {^use (\S+) } [read_file $mag]] {
+        file copy -force [file join $cases $child.mag] $folder
+    }
     set here [pwd]
     cd $folder
     try {
@@ -83,6 +89,7 @@ proc extract_case {name} {
         select top cell
         extract all
         ext2spice lvs
+        ext2spice hierarchy off
         ext2spice -o [file join $folder $name.extracted.spice]
     } finally {
         cd $here
@@ -100,7 +107,7 @@ proc read_file {path} {
     return $text
 }
 
-foreach part {pnp} {
+foreach part {pnp guardring check layout_check} {
     source [file join $root tests $part.tcl]
 }
 
