@@ -194,6 +194,33 @@ namespace eval coign {
         rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
     }
 
+    # Closed tap ring of one tap width inside the box, with contacts up to
+    # metal1 along the whole loop. The licon cuts of each side stop short
+    # of the corners, where cuts of two sides would land closer than licon
+    # spacing.
+    proc tap_ring {type x1 y1 x2 y2} {
+        set tap [rule tap.width]
+        set diffusion [dict get {ptap psubdiff ntap nsubdiff} $type]
+        foreach layer [list $diffusion locali metal1] {
+            ring $layer $x1 $y1 $x2 $y2 $tap
+        }
+        set strip [expr {$tap / 2.0}]
+        set cut [expr {[rule licon.size] / 2.0}]
+        set clear [expr {$strip + 0.10}]
+        set left [expr {$x1 + $strip}]
+        set right [expr {$x2 - $strip}]
+        set bottom [expr {$y1 + $strip}]
+        set top [expr {$y2 - $strip}]
+        foreach at [list $bottom $top] {
+            contact licon.$type [expr {$left + $clear}] [expr {$at - $cut}] [expr {$right - $clear}] [expr {$at + $cut}]
+        }
+        foreach at [list $left $right] {
+            contact licon.$type [expr {$at - $cut}] [expr {$bottom + $clear}] [expr {$at + $cut}] [expr {$top - $clear}]
+        }
+        ring mcon [expr {$left - $cut}] [expr {$bottom - $cut}] \
+            [expr {$right + $cut}] [expr {$top + $cut}] [rule licon.size]
+    }
+
     # A contact is painted as an area, and Magic lays the cuts when it
     # writes GDS. The area must already hold the enclosures of the cut.
     proc contact {kind x1 y1 x2 y2} {

@@ -141,7 +141,6 @@ namespace eval coign {
     proc guardring_draw {children type net} {
         set grid [rule grid]
         set tap [rule tap.width]
-        set contact [rule licon.size]
 
         # Rings and children keep the widest spacing that can apply at a
         # bounding box edge, and a ring well is widened to its minimum width.
@@ -190,12 +189,8 @@ namespace eval coign {
         # any well of the children.
         if {$type eq "ptap"} {
             set gap $ptap_gap
-            set diffusion psubdiff
-            set kind licon.ptap
         } else {
             set gap [expr {$well_gap + $well_beyond_tap}]
-            set diffusion nsubdiff
-            set kind licon.ntap
             set inner [expr {$well_gap}]
             set outer [expr {$gap + $tap + $well_beyond_tap}]
             ring nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] \
@@ -205,28 +200,9 @@ namespace eval coign {
         set ry1 [expr {$y1 - $gap - $tap}]
         set rx2 [expr {$x2 + $gap + $tap}]
         set ry2 [expr {$y2 + $gap + $tap}]
-        foreach layer [list $diffusion locali metal1] {
-            ring $layer $rx1 $ry1 $rx2 $ry2 $tap
-        }
+        tap_ring $type $rx1 $ry1 $rx2 $ry2
 
-        # Tap contacts stop short of the corners, where cuts of the two
-        # sides would land closer than licon spacing.
         set strip [expr {$tap / 2.0}]
-        set cut [expr {$contact / 2.0}]
-        set clear [expr {$strip + 0.10}]
-        set left [expr {$rx1 + $strip}]
-        set right [expr {$rx2 - $strip}]
-        set bottom [expr {$ry1 + $strip}]
-        set top [expr {$ry2 - $strip}]
-        foreach at [list $bottom $top] {
-            contact $kind [expr {$left + $clear}] [expr {$at - $cut}] [expr {$right - $clear}] [expr {$at + $cut}]
-        }
-        foreach at [list $left $right] {
-            contact $kind [expr {$at - $cut}] [expr {$bottom + $clear}] [expr {$at + $cut}] [expr {$top - $clear}]
-        }
-        ring mcon [expr {$left - $cut}] [expr {$bottom - $cut}] \
-            [expr {$right + $cut}] [expr {$top + $cut}] $contact
-
         set middle [expr {($ry1 + $ry2) / 2.0}]
         pin $net metal1 $rx1 [expr {$middle - $strip}] [expr {$rx1 + $tap}] [expr {$middle + $strip}]
     }
