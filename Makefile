@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY := coign.tcl $(wildcard coign/*.tcl)
 
-CASES := q q_bare q24 q_small guard_q guard_q24_ntap
+CASES := q q_bare q24 q_small guard_q guard_q24_ntap r r_bg r_blocks r_bare guard_r r_wide r_short
 CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
 
 .PHONY: all cases rules test tests signoff pending verdicts tools clean
@@ -36,6 +36,7 @@ rules: cases
 # ring cases place cells that other cases wrote
 build/cases/guard_q.mag: build/cases/q.mag
 build/cases/guard_q24_ntap.mag: build/cases/q24.mag
+build/cases/guard_r.mag: build/cases/r.mag
 
 test: cases
 	@$(MAKE) --no-print-directory tests signoff pending verdicts

@@ -52,7 +52,15 @@ namespace eval coign {
         set extracted [layout_rules::ext_read $flat_ext]
 
         set items {}
-        if {[dict exists $intent dummies] || [dict get $intent centroid]} {
+        if {[dict get $intent device] eq "res_xhigh_po"} {
+            set devices [layout_rules::res_classify $extracted $geometry [dict get $intent groups]]
+            if {[dict exists $intent dummies]} {
+                lappend items {*}[layout_rules::res_dummy_items $cell $intent $devices]
+            }
+            if {[dict get $intent centroid]} {
+                lappend items {*}[layout_rules::centroid_items $cell [dict get $intent groups] $devices]
+            }
+        } elseif {[dict exists $intent dummies] || [dict get $intent centroid]} {
             set devices [layout_rules::devices_classify $extracted $geometry [dict get $intent groups]]
             if {[dict exists $intent dummies]} {
                 lappend items {*}[layout_rules::dummy_items $cell $intent $devices]
@@ -83,6 +91,7 @@ namespace eval coign::layout_rules {
     variable tap_types [dict create ptap {psubdiff psubdiffcont} ntap {nsubdiff nsubdiffcont}]
     variable emitter_types {pdiff pdiffc}
     variable base_types {nbase}
+    variable res_body_types {xpolyres}
 
     # Internal units of the .ext, in the scale line's third field
     variable ext_length_scale 500000
@@ -362,7 +371,10 @@ namespace eval coign::layout_rules {
     # Intent
 
     proc intent_read {properties} {
-        set intent [dict create centroid 0 rings {} groups {}]
+        set intent [dict create centroid 0 rings {} groups {} device {}]
+        if {[dict exists $properties coign_device]} {
+            dict set intent device [dict get $properties coign_device]
+        }
         if {[dict exists $properties coign_groups]} {
             set groups [dict get $properties coign_groups]
             if {[catch {llength $groups}] || ![llength $groups]} {
@@ -377,7 +389,13 @@ namespace eval coign::layout_rules {
             }
             dict set intent centroid $centroid
         }
-        if {[dict exists $properties coign_dummies]} {
+        if {[dict exists $properties coign_dummies] && [dict get $intent device] eq "res_xhigh_po"} {
+            set dummies [dict get $properties coign_dummies]
+            if {![string is integer -strict $dummies] || $dummies < 0} {
+                error "layout check: coign_dummies $dummies of a res_xhigh_po array is not a count of 0 or more"
+            }
+            dict set intent dummies $dummies
+        } elseif {[dict exists $properties coign_dummies]} {
             set dummies [dict get $properties coign_dummies]
             if {$dummies ni {ring none}} {
                 error "layout check: coign_dummies $dummies is not understood; known: ring, none"
@@ -700,7 +718,170 @@ namespace eval coign::layout_rules {
     }
 
     proc device_text {device} {
+        if {[dict exists $device ends]} {
+            lassign [dict get $device ends] a b
+            return "[dict get $device model] with ends $a and $b on substrate [dict get $device substrate]"
+        }
         return "[dict get $device model] with base [dict get $device base], emitter [dict get $device emitter] and collector [dict get $device collector]"
+    }
+
+    # Resistor arrays
+
+    # Every res_xhigh_po device with its ends, its kind (dummy, unit or
+    # other), its resistor and the doubled centre of its body. Magic writes
+    # the body's own node first and the two ends after it, and puts the
+    # device's point on the body's lower left corner. A unit belongs to the
+    # resistor whose NAME_a or NAME_b port its series chain reaches.
+    proc res_classify {extracted geometry groups} {
+        variable res_body_types
+        set net [net_names [dict get $extracted equiv]]
+        set bodies [lmap component [components [rects_of $geometry $res_body_types]] {
+            list [bbox $component] $component
+        }]
+
+        set devices {}
+        foreach device [dict get $extracted devices] {
+            set model [dict get $device model]
+            if {![string match sky130_fd_pr__res_xhigh_po* $model]} {
+                error "layout check: a $model device in a res_xhigh_po array; the dummy and centroid rules know res_xhigh_po only"
+            }
+            if {[llength [dict get $device terminals]] != 3} {
+                error "layout check: a $model device with terminals [dict get $device terminals], not its body and two ends"
+            }
+            lassign [dict get $device terminals] - a b
+            set a [net_of $net $a]
+            set b [net_of $net $b]
+            set substrate [net_of $net [dict get $device substrate]]
+            set kind [expr {$a eq $b && $b eq $substrate ? "dummy" : "unit"}]
+
+            set point [dict get $device box]
+            set found {}
+            foreach body $bodies {
+                lassign $body area pieces
+                if {[rects_overlap $area $point] && [component_holds $pieces {*}$point]} {
+                    lappend found $area
+                }
+            }
+            set centre {}
+            if {[llength $found] == 1} {
+                lassign [lindex $found 0] x1 y1 x2 y2
+                set centre [list [expr {$x1 + $x2}] [expr {$y1 + $y2}]]
+            }
+            lappend devices [dict create model $model box $point substrate $substrate \
+                ends [list $a $b] kind $kind group {} centre $centre bodies [llength $found]]
+        }
+
+        # series chains of the units, joined at their ends
+        set chain [dict create]
+        foreach device $devices {
+            if {[dict get $device kind] eq "unit"} {
+                lassign [dict get $device ends] a b
+                set ra [net_of $chain $a]
+                set rb [net_of $chain $b]
+                if {$ra ne $rb} {
+                    dict for {name root} $chain {
+                        if {$root eq $rb} {
+                            dict set chain $name $ra
+                        }
+                    }
+                    dict set chain $rb $ra
+                }
+            }
+        }
+        set owners [dict create]
+        foreach group $groups {
+            foreach end {a b} {
+                set root [net_of $chain [net_of $net ${group}_$end]]
+                if {![dict exists $owners $root] || $group ni [dict get $owners $root]} {
+                    dict lappend owners $root $group
+                }
+            }
+        }
+        set classified {}
+        foreach device $devices {
+            if {[dict get $device kind] eq "unit"} {
+                set root [net_of $chain [lindex [dict get $device ends] 0]]
+                set owner {}
+                if {[dict exists $owners $root]} {
+                    set owner [dict get $owners $root]
+                }
+                if {[llength $owner] == 1 && [llength [dict get $device centre]] == 2} {
+                    dict set device group [lindex $owner 0]
+                } else {
+                    dict set device kind other
+                    dict set device owners $owner
+                }
+            }
+            lappend classified $device
+        }
+        return $classified
+    }
+
+    # Dummies: the first and the last N columns are dummies, every terminal
+    # on one net. A dummy between units is allowed.
+    proc res_dummy_items {cell intent devices} {
+        set items {}
+        set wanted [dict get $intent dummies]
+        set groups [dict get $intent groups]
+        set placed {}
+        foreach device $devices {
+            if {[llength [dict get $device centre]] != 2} {
+                lappend items [item dummies $cell fail [device_place $device] \
+                    "[device_text $device] has [dict get $device bodies] bodies under its point, not one"]
+                continue
+            }
+            if {[dict get $device kind] eq "other"} {
+                if {[llength [dict get $device owners]] > 1} {
+                    set text "[device_text $device] lies on a chain that joins [join [dict get $device owners] { and }]"
+                } else {
+                    set text "[device_text $device] is neither a dummy nor a segment of [join $groups {, }]"
+                }
+                lappend items [item dummies $cell fail [device_place $device] $text]
+            }
+            lappend placed [list [lindex [dict get $device centre] 0] $device]
+        }
+        set columns [lsort -integer -index 0 $placed]
+        if {[llength $columns] < 2 * $wanted} {
+            lappend items [item dummies $cell fail {} \
+                "[llength $columns] segments in all, fewer than the $wanted dummies asked for at each end"]
+            return $items
+        }
+
+        # end columns; a device already reported as other is not named twice
+        set present 0
+        if {$wanted} {
+            foreach {side list} [list left [lrange $columns 0 [expr {$wanted - 1}]] \
+                    right [lreverse [lrange $columns end-[expr {$wanted - 1}] end]]] {
+                set index 0
+                foreach entry $list {
+                    set device [lindex $entry 1]
+                    incr index
+                    switch -- [dict get $device kind] {
+                        dummy {
+                            incr present
+                        }
+                        unit {
+                            lappend items [item dummies $cell fail [device_place $device] \
+                                "column $index from the $side holds a segment of [dict get $device group], where a dummy is asked for"]
+                        }
+                    }
+                }
+            }
+        }
+        set count 0
+        foreach entry $columns {
+            if {[dict get [lindex $entry 1] kind] eq "dummy"} {
+                incr count
+            }
+        }
+        if {![llength $items]} {
+            lappend items [item dummies $cell pass {} \
+                "$present of [expr {2 * $wanted}] end dummies present, each with every terminal on one net; $count dummies in all"]
+        } else {
+            lappend items [item dummies $cell fail {} \
+                "$present of [expr {2 * $wanted}] end dummies present"]
+        }
+        return $items
     }
 
     # Unit lattice

@@ -26,12 +26,25 @@ namespace eval coign {
         nwell.ptap.space    0.13 \
         tap.width           0.41 \
         polyres.diff.space  0.48 \
+        polyres.space       0.21 \
+        xpc.length          2.16 \
+        xpc.extract         0.16 \
+        res.length.min      0.51 \
     ]
 
     # Emitter sides that Magic extracts as the kit's two fixed pnp_05v5 models
     variable pnp_sizes [dict create \
         3.40 sky130_fd_pr__pnp_05v5_W3p40L3p40 \
         0.68 sky130_fd_pr__pnp_05v5_W0p68L0p68 \
+    ]
+
+    # Widths of res_xhigh_po that the kit models, each a fixed model of its own
+    variable res_widths [dict create \
+        0.35 sky130_fd_pr__res_xhigh_po_0p35 \
+        0.69 sky130_fd_pr__res_xhigh_po_0p69 \
+        1.41 sky130_fd_pr__res_xhigh_po_1p41 \
+        2.85 sky130_fd_pr__res_xhigh_po_2p85 \
+        5.73 sky130_fd_pr__res_xhigh_po_5p73 \
     ]
 
     proc rule {name} {

@@ -61,8 +61,9 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - The mirror draws each unit as two half-width fingers in mirror-symmetric order, so every group's centroid falls on the centre.
        The centroid test applies only where the cell's intent claims a common centroid, and a resistor group of odd count takes an odd column count.
      - Rule check cases on the mirror, the pair and the resistor array.
-     - The PNP arrays are covered: the centroid rule of the layout rule check fails q_centre_moved (tests/layout_check.tcl, layout_check_rule_cases_built) and passes q, q_bare, q24 and q_small.
-       open: the mirror, the pair and the resistor array come with ``open:library:mirror``, ``open:library:pair`` and ``open:library:res_array``
+     - The PNP arrays and the resistor array are covered: the centroid rule of the layout rule check fails q_centre_moved and r_segment_shifted (R0 5 nm off centre), passes r_segment_nudged (3.75 nm off), and passes q, q_bare, q24, q_small, r, r_bg, r_bare and r_wide (tests/layout_check.tcl).
+       Every resistor of odd count in r_bg sits on the centre (tests/res.tcl, res_order_centred_bg_ua and the other res_order cases).
+       open: the mirror and the pair come with ``open:library:mirror`` and ``open:library:pair``
    * - R6
      - With a diode-connected M4 the well node VW sits a VSG below VDD while MP3's source is only I·Rs below it, so the well junction is forward-biased at every corner.
        At ff and 125 °C it passes 11 nA (3.7 % of MP3's current, about 180 ppm/°C of TC), and at ss, -40 °C and 1.62 V M5 is left 20 mV of drain voltage and the loop is dead.
@@ -275,7 +276,8 @@ The rows below are what that review found by reading, with what was done.
      - Serious
      - The ring keeps the widest of the spacings that can meet it at the box edge, 0.48 µm with the poly resistor rule.
      - A ring case around a resistor array, with the array.
-     - open: comes with ``open:library:res_array``
+     - fixed: coign::res_array draws its own psubdiff frame 0.50 µm from the resistor poly, so a ring around the cell's box is further away still.
+       The case guard_r (``coign::guardring -around {r} -type ptap``) passes signoff's DRC and its bench in signoff/coign.toml.
    * - G7
      - A dummy count taken from what the generator drew passes when no dummy is drawn, and a count alone passes dummies drawn in a block beside the array.
      - Serious
@@ -287,7 +289,9 @@ The rows below are what that review found by reading, with what was done.
      - Lesser
      - A dummy rule for each device kind, where every terminal but the body shares one net.
      - The rule check cases of the resistor array.
-     - open: comes with ``open:library:res_array``
+     - fixed: every dummy segment has both heads strapped to the substrate frame, so both ends and the substrate terminal are one net.
+       Magic's own node for the poly body is not a terminal and is left out of the rule.
+       The cases r_dummy_missing and r_dummy_floating fail the dummies rule, and the res_dummies_deleted fault of signoff/coign.toml is caught.
    * - G9
      - A ring cell with an unreadable ``coign_rings`` drops out of the search, and ``coign::check q`` passes without a ring.
      - Lesser

@@ -71,6 +71,13 @@ foreach {name rules} {
     q_small {dummies centroid}
     guard_q {ring}
     guard_q24_ntap {ring}
+    r {dummies centroid}
+    r_bg {dummies centroid}
+    r_blocks {dummies}
+    r_bare {dummies centroid}
+    guard_r {ring}
+    r_wide {dummies centroid}
+    r_short {dummies}
 } {
     test layout_check_passes_$name [string map [list NAME $name RULES [list $rules]] {
         set result [rule_check NAME $cases]
@@ -101,14 +108,17 @@ if {[file isfile [file join $rule_cases manifest.txt]]} {
         dict set planted $name [list $rule $area]
     }
 }
-foreach name {ring_gap ring_side q_dummy_missing q_dummy_on_en q_centre_moved} {
-    test layout_check_catches_$name [string map [list NAME $name] {
+# The missing dummy is reported at the column that took its place, two
+# columns in, so that case gets a margin of two column pitches
+foreach {name margin} {ring_gap 0.5 ring_side 0.5 q_dummy_missing 0.5 q_dummy_on_en 0.5 q_centre_moved 0.5
+        r_dummy_missing 1.5 r_dummy_floating 0.5 r_segment_shifted 0.5} {
+    test layout_check_catches_$name [string map [list NAME $name MARGIN $margin] {
         expect {[dict exists $planted NAME]} "tests/rule_cases.tcl built no NAME"
         lassign [dict get $planted NAME] rule area
         set result [rule_check NAME $rule_cases]
         expect {[dict get $result status] eq "fail"} "NAME passes"
-        expect {[failed_near $result $rule $area 0.5]} \
-            "no failing $rule item within 0.5 um of $area: [dict get $result items]"
+        expect {[failed_near $result $rule $area MARGIN]} \
+            "no failing $rule item within MARGIN um of $area: [dict get $result items]"
     }]
 }
 
@@ -118,6 +128,26 @@ test layout_check_centre_moved_keeps_dummies {
     expect {![llength [rule_items $result dummies fail]]} "dummies fail: [rule_items $result dummies fail]"
     set item [lindex [rule_items $result centroid fail] 0]
     expect {[string match "*group E1 *5.00 nm in x and 0.00 nm in y*" [dict get $item text]]} [dict get $item text]
+}
+
+# R0 of r with one body moved by 20 nm is 5 nm off centre and fails; by
+# 15 nm it is 3.75 nm off and passes
+test layout_check_segment_shifted_keeps_dummies {
+    set result [rule_check r_segment_shifted $rule_cases]
+    expect {![llength [rule_items $result dummies fail]]} "dummies fail: [rule_items $result dummies fail]"
+    set item [lindex [rule_items $result centroid fail] 0]
+    expect {[string match "*group R0 of 4: centroid 5.00 nm in x and 0.00 nm in y*" [dict get $item text]]} [dict get $item text]
+}
+test layout_check_segment_nudged_passes {
+    set result [rule_check r_segment_nudged $rule_cases]
+    expect {[dict get $result status] eq "pass"} "[dict get $result items]"
+    set item [lindex [rule_items $result centroid pass] 0]
+    expect {[string match "*group R0 of 4: centroid 3.75 nm in x*" [dict get $item text]]} [dict get $item text]
+}
+test layout_check_floating_dummy_named {
+    set result [rule_check r_dummy_floating $rule_cases]
+    set texts [lmap item [rule_items $result dummies fail] {dict get $item text}]
+    expect {[llength [lsearch -all $texts "*neither a dummy nor a segment of R0, R1, R2"]] == 1} "$texts"
 }
 
 # hand-made ring geometry
@@ -183,6 +213,14 @@ test layout_check_refuses_without_magic {
 }
 test layout_check_refuses_unknown_dummies {
     raises {rule_check q [intent_variant q coign_dummies half]} {coign_dummies half}
+}
+test layout_check_refuses_res_dummies_not_a_count {
+    raises {coign::layout_rules::intent_read {coign_device res_xhigh_po coign_dummies two coign_groups {R0 R1}}} {{coign_dummies two}}
+    raises {coign::layout_rules::intent_read {coign_device res_xhigh_po coign_dummies -1 coign_groups {R0 R1}}} {{coign_dummies -1}}
+}
+test layout_check_res_dummies_zero_read {
+    set intent [coign::layout_rules::intent_read {coign_device res_xhigh_po coign_dummies 0 coign_groups {R0 R1}}]
+    expect {[dict get $intent dummies] == 0} "$intent"
 }
 test layout_check_refuses_unknown_centroid {
     raises {rule_check q [intent_variant q coign_centroid yes]} {coign_centroid yes}

@@ -147,6 +147,43 @@ if {[catch {
     save
     case_record q_centre_moved centroid {*}[lrange $unit 0 3]
 
+    # Resistor array r: its segment bodies from left to right, and the
+    # heads' span. The two middle columns are R0's.
+    foreach {name step} {r_dummy_missing - r_dummy_floating - r_segment_shifted 4 r_segment_nudged 3} {
+        set layout [case_copy r $name]
+        set bodies [lsort -integer -index 0 [dict get $layout layers xpolyres]]
+        lassign [coign::layout_rules::bbox [dict get $layout layers xpolycontact]] - low - high
+        switch -- $name {
+            r_dummy_missing {
+                # the leftmost dummy, heads and all
+                lassign [lindex $bodies 0] x1 - x2 -
+                set fault [list $x1 $low $x2 $high]
+                case_box {*}$fault
+                erase
+            }
+            r_dummy_floating {
+                # the rightmost dummy's top head cut off from the frame
+                lassign [lindex $bodies end] x1 - x2 -
+                set fault [list $x1 $high $x2 [expr {$high + 100}]]
+                case_box {*}$fault
+                erase metal1
+                set fault [list $x1 $low $x2 $high]
+            }
+            default {
+                # one R0 body moved right by some 5 nm steps, so that R0's
+                # centroid moves by a quarter of that
+                set fault [lindex $bodies [expr {[llength $bodies] / 2}]]
+                lassign $fault x1 y1 x2 y2
+                case_box {*}$fault
+                erase xpolyres
+                case_box [expr {$x1 + $step}] $y1 [expr {$x2 + $step}] $y2
+                paint xpolyres
+            }
+        }
+        save
+        case_record $name [expr {[string match r_dummy* $name] ? "dummies" : "centroid"}] {*}$fault
+    }
+
     # Rings: the copy's own tap (its ring) and the box of the placed cell
     foreach {cell name type} {guard_q ring_gap ptap guard_q24_ntap ring_side ntap} {
         set layout [case_copy $cell $name]

@@ -1,0 +1,1 @@
+coign::guardring -around {r} -type ptap

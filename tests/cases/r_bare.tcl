@@ -1,0 +1,1 @@
+coign::res_array r_bare -device res_xhigh_po -w 0.35 -segments {R0 4 R1 20 R2 18} -interdigitate

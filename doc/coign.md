@@ -62,6 +62,56 @@ The bases of the matched units are joined by metal1 straps across the channels. 
 
 The cell records `coign_pattern`, `coign_ratio`, `coign_dummies`, `coign_centroid` (1, the cell claims a common centroid), `coign_device`, `coign_size` and `coign_groups` as properties for the layout rule check.
 
+## coign::res_array
+
+```
+coign::res_array NAME -w W -segments {NAME COUNT ...} ?-l L? ?-interdigitate? ?-dummies N? ?-device res_xhigh_po?
+```
+
+| Option | Values | Default |
+| --- | --- | --- |
+| -device | res_xhigh_po | res_xhigh_po |
+| -w | segment width in µm: 0.35, 0.69, 1.41, 2.85 or 5.73, the kit's fixed models sky130_fd_pr__res_xhigh_po_0p35 and so on | required |
+| -l | segment length in µm, 0.51 or more, on the 5 nm grid | 10 |
+| -segments | resistor names (a letter, then letters and digits) with their segment counts, each 1 or more | required |
+| -interdigitate | place the segments so that every resistor's centroid is the array centre | blocks in the given order |
+| -dummies | dummy segments at each end of the row | 0 |
+
+| Port | Is |
+| --- | --- |
+| NAME_a, NAME_b | the two ends of each named resistor, on metal2, in the order of -segments |
+| SUB | the substrate tap frame, and the third terminal of every segment |
+
+Every segment is a vertical strip of 2 kΩ/sq poly. Magic calls the body layer xpolyres (also uhrpoly) and the heads xpolycontact (xpc); its layer named xhrpoly is the 300 Ω/sq body of res_high_po and is not used here. Each head is 2.16 µm of xpc at the full segment width, carrying li, an mcon area and a metal1 pad. Magic extracts the length as the drawn body plus 0.16 µm, so coign draws the body 0.16 µm shorter than -l, and the extracted l equals -l. The body must be at least 0.35 µm long as well as wide (P+ poly.1a in Magic's rules), so the shortest segment is 0.51 µm, a little above the 0.50 µm that the kit's own device generator starts from. The segments stand in one row at a pitch of W + 0.40 µm, inside a frame of psubdiff tap 0.41 µm wide that keeps 0.50 µm from the poly (the kit asks for 0.48 µm from a precision resistor to diffusion).
+
+Each resistor's segments are joined in series in column order. The link after a resistor's first segment is at the top, the next at the bottom, and so on, so the chain snakes up and down the row and its two ends leave on the side that the count gives: NAME_a always at the bottom, NAME_b at the bottom for an even count and at the top for an odd one. Every active head takes a via1 to a metal2 stub. A link is a metal3 track between the stubs of two columns, with via2 at both ends. Tracks of one side share a row when they do not overlap, and rows are 0.70 µm apart beyond the heads. An end runs on in metal2 past all tracks, where it carries its port.
+
+Dummies have both heads strapped in metal1 straight to the frame, so both ends and the body's substrate terminal are one net (SUB). The .spice has one instance a segment (`XR_R0_0 R0_a R0_n1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=10`) and one a dummy (`XD_0 SUB SUB SUB ...`).
+
+### Interdigitation
+
+With -interdigitate the columns are numbered by their distance from the array centre, and every resistor takes its columns in mirrored pairs, +p and −p, so its centroid lies on the centre column exactly. A resistor of odd count can't do that with pairs alone. One resistor of odd count takes the centre column. Any other resistors of odd count are paired, and each pair takes a triple of places: one gets a, b and −(a+b), and the other gets the mirror −a, −b and a+b, again with the centroid on the centre. When the number of odd resistors is even, the centre column holds a filler dummy. When a triple needs a place beyond the row, the row grows and the places that no resistor needs hold filler dummies. The remaining pairs are handed out from the centre outwards, each to the resistor that has the smallest share of its pairs so far, so that each resistor is spread along the row.
+
+A resistor of one segment must sit on the centre column. Two such resistors are refused, and so is one with an even number of odd-count resistors in all, because the centre would then belong to two.
+
+For example, `coign::res_array ex -w 0.35 -segments {R0 4 R1 8 R2 3} -interdigitate -dummies 1` gives 17 columns (D is a dummy):
+
+    D R1 R1 R0 R1 R2 R1 R0 R2 R0 R1 R2 R1 R0 R1 R1 D
+
+R2 holds the centre and the places 3 to either side, R0 the places 1 and 5, and R1 the rest. The request's call `coign::res_array r -device res_xhigh_po -w 0.35 -segments {R0 4 R1 20 R2 18} -interdigitate -dummies 2` has only even counts, so its 42 active columns sit half a pitch either side of the centre with no filler. bg_ua's first sizing (R0 4, R1a 32, R1b 32, R2 17 and three degeneration resistors of 7, at 1.41 by 96 µm) has four resistors of odd count, so it gets one filler dummy in the centre column and 107 columns between its end dummies.
+
+Without -interdigitate the resistors stand in blocks in the order given, and the cell makes no centroid claim.
+
+The cell records `coign_pattern` (interdigitated or blocks), `coign_centroid`, `coign_device`, `coign_w`, `coign_l`, `coign_segments`, `coign_groups` (the resistor names), `coign_dummies` (the count at each end) and `coign_substrate` (SUB).
+
+### Resistance
+
+signoff simulates the kit's scalable model of the combined model set, so the hand value of one segment at 27 °C is
+
+R = 2000 Ω · (L − 0.0592) / W' + 2 · 188.2 Ω·µm / (W' + 1.41)
+
+with W' = W − 0.056 − 0.0672 · max(0.69 − W, 0) in µm. One 0.35 by 10 µm segment is 73.55 kΩ, so R0 of r (four segments) is 294.19 kΩ. The body has a first-order temperature coefficient of −2.47e-3 /K at 25 °C in this model. The benches of the array cases put 1 V across every resistor and report R0 in kΩ and each other resistor against R0. tests/res.tcl also simulates R0 of r from Magic's extraction in ngspice at tt and 27 °C and compares it with this hand value.
+
 ## coign::guardring
 
 ```
@@ -118,11 +168,14 @@ RC extraction can't see an open guard ring, a missing dummy or a lopsided array,
 | --- | --- | --- |
 | ring | the cell records `coign_rings` | the tap of the ring's type, outside the boxes of the guarded instances, blocks a flood fill from outside from reaching any of those boxes |
 | dummies | the cell records `coign_dummies` | a ring of dummies asks for (N+2)² − N² of them around a centroidNxN array, and each lattice place of that ring holds a device with every terminal on one net |
+| dummies (res_xhigh_po) | the cell records `coign_device res_xhigh_po` and `coign_dummies N` | the first N and the last N segments of the row, by body centre, are dummies: both ends and the substrate terminal on one net. A segment that is neither a dummy nor on the series chain of one named resistor fails |
 | centroid | the cell records `coign_centroid 1` | each group's centroid lies less than one 5 nm grid step, on each axis, from the centre of the matched units' bounding box |
 
 The flood fill runs on a grid made of the rectangle edges themselves, so a gap of one grid step is found exactly. Free space also moves diagonally, because Magic does not join two tap shapes that touch only at a corner. A unit's centre is the centre of its emitter, the pdiff inside the base region that holds Magic's device point. A device whose emitter sits on a group net counts for that group, and a device that is neither a dummy nor on a group net is reported. Every failing item names the rule, the cell and a place in microns: the point where the leak crosses the ring, the empty lattice place of a missing dummy, or the centroid of the worst group.
 
-The rule check so far knows the pnp_05v5 arrays and the rings. Each new generator that records dummies or a centroid brings its own device rule.
+For a resistor array, a segment's centre is the centre of its body (xpolyres) under Magic's device point, and a segment belongs to the resistor whose NAME_a or NAME_b port its series chain reaches. The same centroid rule then applies to each resistor.
+
+The rule check knows the pnp_05v5 arrays, the res_xhigh_po arrays and the rings. Each new generator that records dummies or a centroid brings its own device rule.
 
 ## Cases
 
@@ -134,7 +187,14 @@ The rule check so far knows the pnp_05v5 arrays and the rings. Each new generato
 | q_small | q with `-size 0.68` |
 | guard_q | `coign::guardring -around {q} -type ptap` |
 | guard_q24_ntap | `coign::guardring -around {q24} -type ntap -name guard_q24_ntap` |
+| r | `coign::res_array r -device res_xhigh_po -w 0.35 -segments {R0 4 R1 20 R2 18} -interdigitate -dummies 2`, the request's line |
+| r_bg | `-w 1.41 -l 96 -segments {R0 4 R1a 32 R1b 32 R2 17 RD1 7 RD2 7 RD3 7} -interdigitate -dummies 2`, bg_ua's first sizing |
+| r_blocks | `-w 0.69 -l 5 -segments {R0 4 R1 8 R2 3} -dummies 1`, no interdigitation |
+| r_bare | the request's line without dummies |
+| guard_r | `coign::guardring -around {r} -type ptap` |
+| r_wide | `-w 2.85 -l 20 -segments {A 2 B 2} -interdigitate -dummies 1` |
+| r_short | `-w 5.73 -l 0.51 -segments {A 1}`, the shortest segment |
 
 Each case is built by tests/run_case.tcl into build/cases/ and signed off in signoff/coign.toml. The project's own tests (tests/run.tcl) extract every case with Magic in a folder of their own and compare the device count, model and terminal nets with what the pattern asks, and they feed every kind of bad input to the generators. The ring cases keep the ratio bench of the array inside them, so the placed array is simulated through the ring cell's own ports.
 
-The negative cases of the rule check are never cases of signoff/coign.toml, where they would fail the sign-off on purpose. tests/rule_cases.tcl builds them as edited copies of the good cells in build/tests/rule_cases/: a ring with a 5 nm gap, a ring with one side erased, q with one dummy erased, q with one dummy's emitter wired to EN, and q with its centre unit moved by one grid step. tests/layout_check.tcl expects each to fail its rule near the edit and the good cells to pass.
+The negative cases of the rule check are never cases of signoff/coign.toml, where they would fail the sign-off on purpose. tests/rule_cases.tcl builds them as edited copies of the good cells in build/tests/rule_cases/: a ring with a 5 nm gap, a ring with one side erased, q with one dummy erased, q with one dummy's emitter wired to EN, q with its centre unit moved by one grid step, r with its leftmost dummy erased, r with its rightmost dummy's top head cut off from the frame, and r with one R0 body moved right by 20 nm, which puts R0's centroid 5 nm off centre. r with one R0 body moved by 15 nm (3.75 nm off) must pass. tests/layout_check.tcl expects each to fail its rule near the edit and the good cells to pass.
