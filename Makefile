@@ -6,7 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY := coign.tcl $(wildcard coign/*.tcl)
 
-CASES := q q_bare q24 q_small guard_q guard_q24_ntap r r_bg r_blocks r_bare guard_r r_wide r_short
+CASES := q q_bare q24 q_small guard_q guard_q24_ntap r r_bg r_blocks r_bare guard_r r_wide r_short n4 mp3 ota_in pair_ab pair_lvt bias bias_unit500 sink mp_lvt guard_q_ota_in c1p c_wl
+# tclsh tests of the characterisation studies, run after the Magic tests
+STUDY_TESTS := tests/res_segment_study.tcl
+
 CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
 
 .PHONY: all cases rules test tests signoff pending verdicts tools clean
@@ -37,6 +40,7 @@ rules: cases
 build/cases/guard_q.mag: build/cases/q.mag
 build/cases/guard_q24_ntap.mag: build/cases/q24.mag
 build/cases/guard_r.mag: build/cases/r.mag
+build/cases/guard_q_ota_in.mag: build/cases/q.mag build/cases/ota_in.mag
 
 test: cases
 	@$(MAKE) --no-print-directory tests signoff pending verdicts
@@ -47,6 +51,13 @@ tests:
 	    grep -qE '^[0-9]+ passed, [0-9]+ failed$$' build/tests.log \
 	        || { echo "the tests did not finish"; tail -n 20 build/tests.log; exit 1; }; \
 	    exit $$status
+	@for study in $(STUDY_TESTS); do \
+	    tclsh $$study >build/$$(basename $$study .tcl).log 2>&1; status=$$?; \
+	    grep -E '^(pass|FAIL) |^[0-9]+ passed, [0-9]+ failed$$' build/$$(basename $$study .tcl).log; \
+	    grep -qE '^[0-9]+ passed, [0-9]+ failed$$' build/$$(basename $$study .tcl).log \
+	        || { echo "$$study did not finish"; tail -n 20 build/$$(basename $$study .tcl).log; exit 1; }; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
 
 signoff:
 	@signoff run signoff/coign.toml 2>&1 | tee build/signoff-coign.out; exit $${PIPESTATUS[0]}
@@ -58,6 +69,9 @@ pending:
 verdicts:
 	@grep -h '^SIGNOFF ' build/signoff-*.out
 	@echo "tests: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/tests.log | tail -n 1)"
+	@for study in $(STUDY_TESTS); do \
+	    echo "$$study: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/$$(basename $$study .tcl).log | tail -n 1)"; \
+	done
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ namespace eval coign {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules core spice pnp res guardring layout_check check} {
+foreach part {rules core spice pnp res mos cap guardring layout_check check} {
     source [file join $coign::root coign $part.tcl]
 }
 

@@ -109,8 +109,13 @@ namespace eval coign {
                 error "$command: port $port of $child has no labelled pin in $child.mag"
             }
         }
+        # A cell whose only body is an n-well of its own (coign_well, a PMOS
+        # cell) has no substrate port to join.
         if {![regexp -line {^string coign_substrate (\S+)$} $mag -> substrate] || $substrate ni $ports} {
-            error "$command: $child records no substrate port (coign_substrate), so its substrate can't be joined to the ring cell's"
+            if {![regexp -line {^string coign_well (\S+)$} $mag -> well] || $well ni $ports} {
+                error "$command: $child records no substrate port (coign_substrate) and no well port of its own (coign_well), so its substrate can't be joined to the ring cell's"
+            }
+            set substrate {}
         }
         return [dict create ports $ports pins $pins substrate $substrate text $text]
     }

@@ -52,7 +52,15 @@ namespace eval coign {
         set extracted [layout_rules::ext_read $flat_ext]
 
         set items {}
-        if {[dict get $intent device] eq "res_xhigh_po"} {
+        if {[dict get $intent device] in {nfet_01v8 pfet_01v8 pfet_01v8_lvt}} {
+            set devices [layout_rules::mos_classify $extracted $geometry [dict get $intent groups] [dict get $intent common]]
+            if {[dict exists $intent dummies]} {
+                lappend items {*}[layout_rules::res_dummy_items $cell $intent $devices gate [dict get $intent stack]]
+            }
+            if {[dict get $intent centroid]} {
+                lappend items {*}[layout_rules::centroid_items $cell [dict get $intent groups] $devices]
+            }
+        } elseif {[dict get $intent device] eq "res_xhigh_po"} {
             set devices [layout_rules::res_classify $extracted $geometry [dict get $intent groups]]
             if {[dict exists $intent dummies]} {
                 lappend items {*}[layout_rules::res_dummy_items $cell $intent $devices]
@@ -92,6 +100,7 @@ namespace eval coign::layout_rules {
     variable emitter_types {pdiff pdiffc}
     variable base_types {nbase}
     variable res_body_types {xpolyres}
+    variable mos_gate_types {nmos pmos pmoslvt}
 
     # Internal units of the .ext, in the scale line's third field
     variable ext_length_scale 500000
@@ -389,10 +398,27 @@ namespace eval coign::layout_rules {
             }
             dict set intent centroid $centroid
         }
-        if {[dict exists $properties coign_dummies] && [dict get $intent device] eq "res_xhigh_po"} {
+        set row [expr {[dict get $intent device] in {res_xhigh_po nfet_01v8 pfet_01v8 pfet_01v8_lvt}}]
+        dict set intent stack 1
+        dict set intent common {}
+        if {[dict exists $properties coign_stack]} {
+            set stack [dict get $properties coign_stack]
+            if {![string is integer -strict $stack] || $stack < 1} {
+                error "layout check: coign_stack $stack is not a count of 1 or more"
+            }
+            dict set intent stack $stack
+        }
+        if {[dict exists $properties coign_common]} {
+            set common [dict get $properties coign_common]
+            if {[catch {llength $common}]} {
+                error "layout check: coign_common \"$common\" is not a list of net names"
+            }
+            dict set intent common $common
+        }
+        if {[dict exists $properties coign_dummies] && $row} {
             set dummies [dict get $properties coign_dummies]
             if {![string is integer -strict $dummies] || $dummies < 0} {
-                error "layout check: coign_dummies $dummies of a res_xhigh_po array is not a count of 0 or more"
+                error "layout check: coign_dummies $dummies of a [dict get $intent device] row is not a count of 0 or more"
             }
             dict set intent dummies $dummies
         } elseif {[dict exists $properties coign_dummies]} {
@@ -718,6 +744,10 @@ namespace eval coign::layout_rules {
     }
 
     proc device_text {device} {
+        if {[dict exists $device gate]} {
+            lassign [dict get $device ends] a b
+            return "[dict get $device model] with gate [dict get $device gate] and diffusions $a and $b on bulk [dict get $device substrate]"
+        }
         if {[dict exists $device ends]} {
             lassign [dict get $device ends] a b
             return "[dict get $device model] with ends $a and $b on substrate [dict get $device substrate]"
@@ -819,9 +849,9 @@ namespace eval coign::layout_rules {
 
     # Dummies: the first and the last N columns are dummies, every terminal
     # on one net. A dummy between units is allowed.
-    proc res_dummy_items {cell intent devices} {
+    proc res_dummy_items {cell intent devices {unit segment} {per_dummy 1}} {
         set items {}
-        set wanted [dict get $intent dummies]
+        set wanted [expr {[dict get $intent dummies] * $per_dummy}]
         set groups [dict get $intent groups]
         set placed {}
         foreach device $devices {
@@ -834,7 +864,7 @@ namespace eval coign::layout_rules {
                 if {[llength [dict get $device owners]] > 1} {
                     set text "[device_text $device] lies on a chain that joins [join [dict get $device owners] { and }]"
                 } else {
-                    set text "[device_text $device] is neither a dummy nor a segment of [join $groups {, }]"
+                    set text "[device_text $device] is neither a dummy nor a $unit of [join $groups {, }]"
                 }
                 lappend items [item dummies $cell fail [device_place $device] $text]
             }
@@ -843,7 +873,7 @@ namespace eval coign::layout_rules {
         set columns [lsort -integer -index 0 $placed]
         if {[llength $columns] < 2 * $wanted} {
             lappend items [item dummies $cell fail {} \
-                "[llength $columns] segments in all, fewer than the $wanted dummies asked for at each end"]
+                "[llength $columns] ${unit}s in all, fewer than the $wanted dummies asked for at each end"]
             return $items
         }
 
@@ -862,7 +892,7 @@ namespace eval coign::layout_rules {
                         }
                         unit {
                             lappend items [item dummies $cell fail [device_place $device] \
-                                "column $index from the $side holds a segment of [dict get $device group], where a dummy is asked for"]
+                                "column $index from the $side holds a $unit of [dict get $device group], where a dummy is asked for"]
                         }
                     }
                 }
@@ -882,6 +912,115 @@ namespace eval coign::layout_rules {
                 "$present of [expr {2 * $wanted}] end dummies present"]
         }
         return $items
+    }
+
+    # MOS rows
+
+    # Every MOS device with its gate and diffusion nets, its kind and the
+    # doubled centre of its gate. Magic writes the gate first and the two
+    # diffusion terminals after it, and puts the device's point on the
+    # gate's lower left corner. A unit belongs to the group whose net its
+    # series chain reaches, the chain running through every diffusion net
+    # that is not a common one (the pair's source, the bulk).
+    proc mos_classify {extracted geometry groups common} {
+        variable mos_gate_types
+        set net [net_names [dict get $extracted equiv]]
+        set shared [lmap name $common {net_of $net $name}]
+        set bodies [lmap component [components [rects_of $geometry $mos_gate_types]] {
+            list [bbox $component] $component
+        }]
+
+        set devices {}
+        foreach device [dict get $extracted devices] {
+            set model [dict get $device model]
+            if {![regexp {^sky130_fd_pr__[np]fet_01v8} $model]} {
+                error "layout check: a $model device in a MOS row; the dummy and centroid rules know nfet_01v8, pfet_01v8 and pfet_01v8_lvt only"
+            }
+            if {[llength [dict get $device terminals]] != 3} {
+                error "layout check: a $model device with terminals [dict get $device terminals], not its gate and two diffusions"
+            }
+            lassign [lmap name [dict get $device terminals] {net_of $net $name}] gate a b
+            set substrate [net_of $net [dict get $device substrate]]
+            set kind [expr {$gate eq $a && $a eq $b && $b eq $substrate ? "dummy" : "unit"}]
+
+            set point [dict get $device box]
+            set found {}
+            foreach body $bodies {
+                lassign $body area pieces
+                if {[rects_overlap $area $point] && [component_holds $pieces {*}$point]} {
+                    lappend found $area
+                }
+            }
+            set centre {}
+            if {[llength $found] == 1} {
+                lassign [lindex $found 0] x1 y1 x2 y2
+                set centre [list [expr {$x1 + $x2}] [expr {$y1 + $y2}]]
+            }
+            lappend devices [dict create model $model box $point substrate $substrate gate $gate \
+                ends [list $a $b] kind $kind group {} centre $centre bodies [llength $found]]
+        }
+
+        # series chains through the nets that are not common
+        set chain [dict create]
+        foreach device $devices {
+            if {[dict get $device kind] ne "unit"} {
+                continue
+            }
+            set own {}
+            foreach end [dict get $device ends] {
+                if {$end ni $shared} {
+                    lappend own $end
+                }
+            }
+            if {[llength $own] == 2} {
+                lassign $own a b
+                set ra [net_of $chain $a]
+                set rb [net_of $chain $b]
+                if {$ra ne $rb} {
+                    dict for {name root} $chain {
+                        if {$root eq $rb} {
+                            dict set chain $name $ra
+                        }
+                    }
+                    dict set chain $rb $ra
+                }
+            }
+        }
+        set owners [dict create]
+        foreach group $groups {
+            set root [net_of $chain [net_of $net $group]]
+            if {![dict exists $owners $root] || $group ni [dict get $owners $root]} {
+                dict lappend owners $root $group
+            }
+        }
+        set classified {}
+        foreach device $devices {
+            if {[dict get $device kind] eq "unit"} {
+                set roots {}
+                foreach end [dict get $device ends] {
+                    if {$end ni $shared} {
+                        set root [net_of $chain $end]
+                        if {$root ni $roots} {
+                            lappend roots $root
+                        }
+                    }
+                }
+                set owner {}
+                foreach root $roots {
+                    if {[dict exists $owners $root]} {
+                        lappend owner {*}[dict get $owners $root]
+                    }
+                }
+                if {[llength $owner] == 1 && [llength [dict get $device centre]] == 2} {
+                    dict set device group [lindex $owner 0]
+                } else {
+                    dict set device kind other
+                    dict set device owners $owner
+                }
+            }
+            lappend classified $device
+        }
+        return $classified
     }
 
     # Unit lattice

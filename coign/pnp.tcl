@@ -159,7 +159,7 @@ namespace eval coign {
                     set ly [expr {$dy == 0 ? $pitch / 2.0 - $along : $cut}]
                     contact mcon [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx + $lx}] [expr {$cy + $ly}]
                 }
-                device d_[dict get $count dummy] {C C C} $model
+                element d_[dict get $count dummy] {C C C} $model
                 dict incr count dummy
                 continue
             }
@@ -188,7 +188,7 @@ namespace eval coign {
             } else {
                 rect metal2 [expr {$x - $width}] [expr {$y - $pitch / 2.0 + $gap}] [expr {$x + $width}] $y
             }
-            device [string tolower $role]_[dict get $count $role] [list C B $role] $model
+            element [string tolower $role]_[dict get $count $role] [list C B $role] $model
             dict incr count $role
         }
 

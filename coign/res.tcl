@@ -282,7 +282,7 @@ namespace eval coign {
                 set to [expr {$k == $count - 1 ? "${resistor}_b" : "${resistor}_n[expr {$k + 1}]"}]
                 dict set heads $column $lower $from
                 dict set heads $column $upper $to
-                device R_${resistor}_$k [list $from $to SUB] $model [list l [format %g $length]]
+                element R_${resistor}_$k [list $from $to SUB] $model [list l [format %g $length]]
                 if {$k + 1 < $count} {
                     dict lappend links $upper [list $column [lindex $list [expr {$k + 1}]]]
                 }
@@ -326,7 +326,7 @@ namespace eval coign {
                 rect metal1 $x1 $y1 $x2 $y2
             }
             if {$role eq "dummy"} {
-                device D_$index {SUB SUB SUB} $model [list l [format %g $length]]
+                element D_$index {SUB SUB SUB} $model [list l [format %g $length]]
             }
             incr index
         }

@@ -30,6 +30,7 @@ namespace eval coign {
         xpc.length          2.16 \
         xpc.extract         0.16 \
         res.length.min      0.51 \
+        mos.finger.max      20.0 \
     ]
 
     # Emitter sides that Magic extracts as the kit's two fixed pnp_05v5 models

@@ -1,7 +1,7 @@
 # SPICE writer: one instance a line, and repeated instances instead of m=
 
 namespace eval coign {
-    proc device {name nodes model {parameters {}}} {
+    proc element {name nodes model {parameters {}}} {
         if {[dict exists $parameters m] || [dict exists $parameters mult]} {
             error "coign: $name asks for m=; repeat the instance instead"
         }

@@ -37,7 +37,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - coign::device, coign::pair and coign::mirror take -stack N and draw N legal gates in series.
        The SPICE writer repeats the series instances.
      - Stacked device, pair and mirror cases in signoff/coign.toml, and the sink's line in the sizing script's spread budget.
-     - open: comes with ``open:library:device``, ``open:library:pair``, ``open:library:mirror`` and ``open:sizing:hand_sizing``
+     - The stacks are built: the cases mp3 (two 20 µm gates), pair_lvt (five 10 µm gates), sink (four 20 µm gates), mp_lvt and bias_unit500 pass drc, lvs, pex and their benches in signoff/coign.toml, and tests/mos.tcl (mos_stack_in_series, mos_refuse_gate_too_long) checks the series instances and the refusal of a gate past 20.2 µm.
+       open: the sink's line in the spread budget comes with ``open:sizing:hand_sizing``
    * - R3
      - At -40 °C the static bench finds the zero-current state at every corner.
        In a small core a .nodeset on VG alone left VREF near 1e-20 V at every temperature, nodesets at the 27 °C values were dead at -40 °C and ``dc temp -40 125 5`` was dead from its first point, so the guard withholds five binding figures.
@@ -63,7 +64,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Rule check cases on the mirror, the pair and the resistor array.
      - The PNP arrays and the resistor array are covered: the centroid rule of the layout rule check fails q_centre_moved and r_segment_shifted (R0 5 nm off centre), passes r_segment_nudged (3.75 nm off), and passes q, q_bare, q24, q_small, r, r_bg, r_bare and r_wide (tests/layout_check.tcl).
        Every resistor of odd count in r_bg sits on the centre (tests/res.tcl, res_order_centred_bg_ua and the other res_order cases).
-       open: the mirror and the pair come with ``open:library:mirror`` and ``open:library:pair``
+       The mirror and the pair are covered too: bias, bias_unit500, sink, mp_lvt, ota_in and pair_lvt pass the centroid rule, ota_gate_shifted (DA 5 nm off) fails it, and the mirror_not_mirrored fault of signoff/coign.toml, a mirror drawn without its mirrored right half, is caught by the rule check.
    * - R6
      - With a diode-connected M4 the well node VW sits a VSG below VDD while MP3's source is only I·Rs below it, so the well junction is forward-biased at every corner.
        At ff and 125 °C it passes 11 nA (3.7 % of MP3's current, about 180 ppm/°C of TC), and at ss, -40 °C and 1.62 V M5 is left 20 mV of drain voltage and the loop is dead.
@@ -142,7 +143,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Cc may be a MOS capacitor where its voltages allow.
        The area estimate was raised to about 55,000 µm², and the binding rows come first.
      - The area row of the bg_ua sign-off once the layout exists.
-     - open: comes with ``open:library:cap`` and ``open:block:bg_ua_layout``
+     - open: comes with ``open:block:bg_ua_layout`` (the MIM capacitor, coign::cap, is built; the area row waits for the layout)
    * - R17
      - The loop time constant at 125 °C is near 12 µs, so 1 % settling takes about 57 µs, and the larger input pair that R1 asks for slows it further.
      - Lesser
@@ -221,8 +222,8 @@ Each concerns a part that is still to be built, so its rule goes into the descri
      - The unnamed call writes a cell of its own, ``guard_`` followed by the guarded cells' names, which places the named cells in a row and records them in ``coign_rings``.
        coign::check of a cell finds every ring cell in its folder that names it, and puts those cells through signoff's drc and lvs and through the rule check with it.
        Drawing into a cell being edited was set aside, because the request's script has no such cell and would be refused.
-     - The test check_q_fails_with_ring_side_removed (tests/check.tcl) draws the unnamed ring around q with a copy of coign patched by the guardring_side_removed fault, and coign::check q must fail on the ring of guard_q while its drc and lvs pass.
-     - fixed for q alone. open: the request's script verbatim needs the pair ota_in (``open:library:pair``)
+     - The tests check_q_fails_with_ring_side_removed and check_q_fails_with_request_ring_side_removed (tests/check.tcl) draw the unnamed ring around q, and the request's ring around q and ota_in verbatim, with a copy of coign patched by the guardring_side_removed fault, and coign::check q must fail on the ring of guard_q and of guard_q_ota_in while its drc and lvs pass.
+     - fixed. The request's ring is the case guard_q_ota_in (``coign::guardring -around {q ota_in} -type ptap``), signed off in signoff/coign.toml, and check_passes_q (tests/check.tcl) shows that ``coign::check q`` judges guard_q_ota_in with guard_q.
 
 Review of the guard ring change
 -------------------------------

@@ -102,7 +102,9 @@ test check_passes_q {
         expect {[dict get $result $part status] eq "pass"} "$part of q: [dict get $result $part]"
     }
     expect {[llength [dict get $result drc items]] > 0} "no drc item of q"
-    expect {[dict get $result cells] eq {q guard_q}} "cells checked: [dict get $result cells]"
+    # guard_q_ota_in is the request's ring, coign::guardring -around {q ota_in} -type ptap
+    set cells [dict get $result cells]
+    expect {[lindex $cells 0] eq "q" && [lsort [lrange $cells 1 end]] eq {guard_q guard_q_ota_in}} "cells checked: $cells"
     set toml [read_file [file join $root build check q signoff.toml]]
     expect {[string first {name = "coign_check_q"} $toml] >= 0} "configuration name"
     expect {[regexp -line {^row = false$} $toml]} "the one-cell configuration does not set row = false"
@@ -344,30 +346,43 @@ test rings_search_stops_at_garbled_cell {
 }
 
 # The request's unnamed ring call, drawn by a copy of coign with the
-# guardring_side_removed patch applied: coign::check q must see the ring
-test check_q_fails_with_ring_side_removed {
-    set copy [file join $check_scratch side_removed]
+# The ring is drawn by a copy of coign patched by the guardring_side_removed
+# fault, and coign::check q must fail on that ring alone
+proc ring_side_removed {folder_name cells call ring} {
+    global check_scratch root cases env
+    set copy [file join $check_scratch $folder_name]
     set folder [file join $copy cells]
     file delete -force $copy
     file mkdir $folder
     file copy [file join $root coign.tcl] [file join $root coign] $copy
     exec patch -p1 -s -d $copy < [file join $root tests faults guardring_side_removed.patch]
-    file copy [file join $cases q.mag] [file join $cases q.spice] $folder
+    foreach cell $cells {
+        file copy [file join $cases $cell.mag] [file join $cases $cell.spice] $folder
+    }
     set script [file join $copy ring.tcl]
     set channel [open $script w]
     puts $channel [list source [file join $copy coign.tcl]]
     puts $channel [list coign::setup -out $folder]
-    puts $channel {if {[catch {coign::guardring -around {q} -type ptap} message]} {puts stderr $message; exit 1}}
+    puts $channel "if {\[catch {$call} message\]} {puts stderr \$message; exit 1}"
     puts $channel {exit 0}
     close $channel
     exec magic -dnull -noconsole \
         -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] $script </dev/null >/dev/null
-    expect {[file exists [file join $folder guard_q.mag]]} "the patched coign wrote no guard_q"
+    expect {[file exists [file join $folder $ring.mag]]} "the patched coign wrote no $ring"
 
     set status [catch {coign::check q -folder $folder} message options]
-    expect {$status == 1} "coign::check q passed with one side of its ring removed"
-    expect {[regexp {rules failed: ring in guard_q at [-0-9.]+ [-0-9.]+} $message]} "message \"$message\" names no open ring of guard_q"
+    expect {$status == 1} "coign::check q passed with one side of $ring removed"
+    expect {[regexp "rules failed: ring in $ring at \[-0-9.\]+ \[-0-9.\]+" $message]} "message \"$message\" names no open ring of $ring"
     set parts [lindex [dict get $options -errorcode] 2]
     expect {[dict get $parts drc status] eq "pass" && [dict get $parts lvs status] eq "pass"} \
         "drc or lvs failed as well, so the ring was not caught by the rule check alone"
+}
+
+test check_q_fails_with_ring_side_removed {
+    ring_side_removed side_removed {q} {coign::guardring -around {q} -type ptap} guard_q
+}
+
+# the request's script verbatim
+test check_q_fails_with_request_ring_side_removed {
+    ring_side_removed request_side_removed {q ota_in} {coign::guardring -around {q ota_in} -type ptap} guard_q_ota_in
 }

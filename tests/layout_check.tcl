@@ -78,6 +78,15 @@ foreach {name rules} {
     guard_r {ring}
     r_wide {dummies centroid}
     r_short {dummies}
+    n4 {intent}
+    mp3 {intent}
+    ota_in {dummies centroid}
+    pair_ab {dummies}
+    pair_lvt {dummies centroid}
+    bias {dummies centroid}
+    bias_unit500 {dummies centroid}
+    sink {dummies centroid}
+    mp_lvt {dummies centroid}
 } {
     test layout_check_passes_$name [string map [list NAME $name RULES [list $rules]] {
         set result [rule_check NAME $cases]
@@ -108,10 +117,12 @@ if {[file isfile [file join $rule_cases manifest.txt]]} {
         dict set planted $name [list $rule $area]
     }
 }
-# The missing dummy is reported at the column that took its place, two
-# columns in, so that case gets a margin of two column pitches
+# A missing dummy is reported at the column that took its place, so those
+# cases get a margin of two column pitches (r) or one finger with its
+# diffusion break (bias, at 4 um gates)
 foreach {name margin} {ring_gap 0.5 ring_side 0.5 q_dummy_missing 0.5 q_dummy_on_en 0.5 q_centre_moved 0.5
-        r_dummy_missing 1.5 r_dummy_floating 0.5 r_segment_shifted 0.5} {
+        r_dummy_missing 1.5 r_dummy_floating 0.5 r_segment_shifted 0.5
+        ota_gate_shifted 0.5 bias_dummy_missing 5.0} {
     test layout_check_catches_$name [string map [list NAME $name MARGIN $margin] {
         expect {[dict exists $planted NAME]} "tests/rule_cases.tcl built no NAME"
         lassign [dict get $planted NAME] rule area
@@ -143,6 +154,14 @@ test layout_check_segment_nudged_passes {
     expect {[dict get $result status] eq "pass"} "[dict get $result items]"
     set item [lindex [rule_items $result centroid pass] 0]
     expect {[string match "*group R0 of 4: centroid 3.75 nm in x*" [dict get $item text]]} [dict get $item text]
+}
+# The fourth gate of ota_in moved right by 20 nm puts DA's centroid of
+# four gates 5 nm off centre
+test layout_check_gate_shifted_keeps_dummies {
+    set result [rule_check ota_gate_shifted $rule_cases]
+    expect {![llength [rule_items $result dummies fail]]} "dummies fail: [rule_items $result dummies fail]"
+    set item [lindex [rule_items $result centroid fail] 0]
+    expect {[string match "*group DA of 4: centroid 5.00 nm in x and 0.00 nm in y*" [dict get $item text]]} [dict get $item text]
 }
 test layout_check_floating_dummy_named {
     set result [rule_check r_dummy_floating $rule_cases]

@@ -94,7 +94,7 @@ test refuse_empty_name {
 }
 test refuse_m_on_instance {
     coign::cell_begin test writer {A}
-    set status [catch {coign::device x1 {A A A} sky130_fd_pr__pnp_05v5_W3p40L3p40 {m 2}} message]
+    set status [catch {coign::element x1 {A A A} sky130_fd_pr__pnp_05v5_W3p40L3p40 {m 2}} message]
     coign::abandon
     expect {$status == 1 && [string first m= $message] >= 0} "m= was accepted"
 }

@@ -184,6 +184,30 @@ if {[catch {
         case_record $name [expr {[string match r_dummy* $name] ? "dummies" : "centroid"}] {*}$fault
     }
 
+    # ota_in (ABBAABBA): its fourth gate, a finger of A inside the row,
+    # moved right by 4 steps
+    set layout [case_copy ota_in ota_gate_shifted]
+    set gates [lsort -integer -index 0 [dict get $layout layers pmos]]
+    set fault [lindex $gates 3]
+    lassign $fault x1 y1 x2 y2
+    case_box $x1 $y1 $x2 $y2
+    erase pmos
+    paint pdiff
+    case_box [expr {$x1 + 4}] $y1 [expr {$x2 + 4}] $y2
+    paint pmos
+    save
+    case_record ota_gate_shifted centroid {*}$fault
+
+    # bias: the leftmost dummy gate turned into plain diffusion
+    set layout [case_copy bias bias_dummy_missing]
+    set gates [lsort -integer -index 0 [dict get $layout layers nmos]]
+    set fault [lindex $gates 0]
+    case_box {*}$fault
+    erase nmos
+    paint ndiff
+    save
+    case_record bias_dummy_missing dummies {*}$fault
+
     # Rings: the copy's own tap (its ring) and the box of the placed cell
     foreach {cell name type} {guard_q ring_gap ptap guard_q24_ntap ring_side ntap} {
         set layout [case_copy $cell $name]

@@ -107,7 +107,7 @@ proc read_file {path} {
     return $text
 }
 
-foreach part {pnp res guardring check layout_check} {
+foreach part {pnp res mos cap guardring check layout_check} {
     source [file join $root tests $part.tcl]
 }
 

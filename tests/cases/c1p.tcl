@@ -1,0 +1,1 @@
+coign::cap c1p -c 1p

@@ -1,0 +1,1 @@
+coign::cap c_wl -w 10 -l 20

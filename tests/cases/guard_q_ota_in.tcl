@@ -1,0 +1,1 @@
+coign::guardring -around {q ota_in} -type ptap
