@@ -1,0 +1,12 @@
+* two_terms: an nfet_01v8 with a live oxide mismatch term beside the Vth term
+
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}
++ deltox = sw_mm_tox_lv * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
++ delvto = {swx_vth}
+.ends sky130_fd_pr__nfet_01v8
+
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.ends sky130_fd_pr__nfet_01v8_lvt
