@@ -7,14 +7,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIBRARY := coign.tcl $(wildcard coign/*.tcl)
 
 CASES := q q_bare q24 q_small guard_q guard_q24_ntap r r_bg r_blocks r_bare guard_r r_wide r_short n4 mp3 ota_in pair_ab pair_lvt bias bias_unit500 sink mp_lvt guard_q_ota_in c1p c_wl
-# tclsh tests of the characterisation studies, run after the Magic tests
-STUDY_TESTS := tests/res_segment_study.tcl tests/mos_mismatch_study.tcl
+# tclsh tests of the studies and the bench readers, run after the Magic tests
+STUDY_TESTS := tests/res_segment_study.tcl tests/mos_mismatch_study.tcl tests/static_guard.tcl tests/hand_sizing.tcl
 
 CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
 
-.PHONY: all cases rules test tests signoff pending verdicts tools clean
+.PHONY: all cases bg_ua rules test tests signoff pending verdicts tools clean
 
-all: cases
+all: cases bg_ua
 
 tools:
 	@for tool in magic netgen ngspice tclsh signoff; do \
@@ -32,6 +32,16 @@ build/cases/%.mag: tests/cases/%.tcl tests/run_case.tcl $(LIBRARY)
 	    || { tail -n 20 build/cases/$*.log; exit 1; }
 	@test -f build/cases/$*.spice -a -f build/cases/$*.lef || { echo "$*: no .spice or .lef written"; exit 1; }
 
+# bg_ua schematic: the generated parts ahead of the hand-written blocks
+bg_ua: build/bg_ua/bg_ua.spice
+
+design/bg_ua/parts.spice: design/bg_ua/parts.tcl design/bg_ua/sizing.tcl
+	tclsh design/bg_ua/parts.tcl design/bg_ua/sizing.tcl $@
+
+build/bg_ua/bg_ua.spice: design/bg_ua/parts.spice design/bg_ua/bg_ua.spice
+	@mkdir -p build/bg_ua
+	cat $^ >$@
+
 # the layout rule check alone, as the planted layout faults run it
 rules: cases
 	@tclsh tests/layout_check_all.tcl build/cases $(CASES)
@@ -42,7 +52,7 @@ build/cases/guard_q24_ntap.mag: build/cases/q24.mag
 build/cases/guard_r.mag: build/cases/r.mag
 build/cases/guard_q_ota_in.mag: build/cases/q.mag build/cases/ota_in.mag
 
-test: cases
+test: cases bg_ua
 	@$(MAKE) --no-print-directory tests signoff pending verdicts
 
 tests:
@@ -61,6 +71,7 @@ tests:
 
 signoff:
 	@signoff run signoff/coign.toml 2>&1 | tee build/signoff-coign.out; exit $${PIPESTATUS[0]}
+	@signoff run signoff/bg_ua.toml 2>&1 | tee build/signoff-bg_ua.out; exit $${PIPESTATUS[0]}
 
 pending:
 	@echo "open items (signoff/pending):"

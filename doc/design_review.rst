@@ -195,7 +195,10 @@ Each concerns a part that is still to be built, so its rule goes into the descri
      - MS is released only above the core current at which the PNPs carry most of the branch current at -40 °C, with margin.
        The startup bench runs with the 3-sigma input-referred offset (amplifier, mirror and R1) forced in both signs.
      - The startup bench with the offset forced in both signs, and the startup row.
-     - open: not built yet (``open:block:bg_ua_schematic``, ``bg_ua:spec:startup``)
+       The static bench already shows the state on the schematic, with no mismatch at all: at tt the core has a third DC solution with VA near 0.45 V at -20 °C (VREF 0.27 V, 1.42 µA in all) and near 0.31 V at 125 °C, where the amplifier's own offset (VA 0.37 mV above VB in the live state at 27 °C) meets the small current difference of Q1 and Q2.
+       An op at -20 °C from the 27 °C node values lands there, and so does a dc temperature sweep under the kit's compatibility mode, so every bench now starts each temperature from that temperature's own live node values.
+       In that state the start-up's MK still holds MS off.
+     - open: the static bench refuses the state (VREF under 0.3 V), but the release rule and the startup bench are not built yet (``bg_ua:spec:startup``, the startup issue)
    * - 9.2
      - The box-TC search tunes R1 on resistors that ngspice keeps flat, but on silicon tc1 makes the PTAT current 1.32 times the simulated value at 125 °C and 0.86 times at -40 °C.
        VEB then moves by +9.5 mV and -3.1 mV, VREF by +5.0 mV and -1.6 mV through R2/R1 = 17/32, and the 6.7 mV tilt on 0.67 V over 165 °C is about 60 ppm/°C.

@@ -2,14 +2,14 @@
 
 coign is a Magic Tcl library of analog layout primitives for SKY130. Each generator paints one cell from nothing but the PDK's layers, writes it as NAME.mag and writes a matching SPICE subcircuit NAME.spice beside it, so that a layout can be driven from a script and checked against its own netlist. We prove the library with bg_ua, a microwatt current-mode bandgap reference with a five-output bias tree, built from coign primitives alone. Its specification is locked in signoff/bg_ua.limits.toml.
 
-This release holds the library core, the PNP array of the bandgap core (`coign::pnp_array`) and the guard ring (`coign::guardring`), signed off as the library's first cases, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. The rest of the library and bg_ua itself stand on the open list, signoff/pending, which `make test` prints.
+This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static and mismatch benches, signed off against the specification on the schematic. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
 
 ## Set-up
 
 A fresh machine needs two commands, from the project's root:
 
 ```
-make        # builds every layout and netlist from source into build/
+make        # builds every case cell and the bg_ua netlist from source into build/
 make test   # runs coign's own tests, then signoff on every configuration
 ```
 
@@ -38,16 +38,21 @@ This writes build/mine/q.mag and build/mine/q.spice, then guard_q, which places 
 | tests/run.tcl, tests/run_case.tcl | the project's own tests, and the runner that builds one case in Magic |
 | tests/rule_cases.tcl, tests/layout_check_all.tcl | the rule check's negative cases, and its runner from tclsh (`make rules`) |
 | tests/faults/ | deliberate test-bug patches that signoff plants in a copy of the project |
-| benches/coign/ | testbenches of the case cells |
+| benches/coign/ | testbenches of the case cells, and the resistor and MOS mismatch studies |
+| design/bg_ua/ | the bg_ua schematic (bg_ua.spice, hand-written), the hand-sizing script, the sizing it writes (sizing.tcl) and the parts generated from it (parts.spice) |
+| benches/bg_ua/ | the static and mismatch benches of bg_ua, and the reader of the static bench's log |
 | signoff/ | sign-off configurations, the locked specification and the open list |
-| doc/ | library description and the design review |
+| doc/ | library description, the bg_ua design and its sizing, the studies, the CI budget and the design review |
 
 ## Sign-off
 
 | Configuration | Kind | Cells | Checks that apply |
 | --- | --- | --- | --- |
-| signoff/coign.toml | cells | q, q_bare, q24, q_small, guard_q, guard_q24_ntap | lock, drc, lvs, pex, lef, original, logic (through each cell's bench), spec, faults |
+| signoff/coign.toml | cells | every case cell of tests/cases/ | lock, drc, lvs, pex, lef, original, logic (through each cell's bench), spec, faults |
+| signoff/bg_ua.toml | analog | bg_ua (schematic only so far) | lock, spec (on the schematic until the layout exists), faults |
 
-Each case cell has a bench that drives the same current into every PNP unit and prints the unit count that the EN group shows against E1 (`ratio`). The drawn count is 8, or 24 for q24, and the rows allow 5 % either side, so a unit that is missing or wired to the wrong group fails.
+Each PNP array case has a bench that drives the same current into every PNP unit and prints the unit count that the EN group shows against E1 (`ratio`). The drawn count is 8, or 24 for q24, and the rows allow 5 % either side, so a unit that is missing or wired to the wrong group fails. The resistor, MOS and capacitor cases have benches of their own, which doc/coign.md describes.
 
-Two planted faults show what DRC and LVS can't see. pnp_dummies_deleted makes pnp_array draw no dummies, and guardring_side_removed leaves out one side of the ring. signoff applies each patch to a copy of the project, rebuilds the cases and runs `make rules`, which must fail on `dummies` and on `ring`.
+Four planted faults show what DRC and LVS can't see. pnp_dummies_deleted and res_dummies_deleted make the arrays draw no dummies, guardring_side_removed leaves out one side of the ring, and mirror_not_mirrored draws a mirror without its mirrored right half. signoff applies each patch to a copy of the project, rebuilds the cases and runs `make rules`, which must fail on `dummies`, `ring` and `centroid`.
+
+bg_ua's static_dead_core fault cuts branch B of the core below VB. On that copy the static bench must refuse to print any figure at any temperature, which `tclsh benches/bg_ua/static_guard.tcl` reports as `refused at every temperature`. doc/bg_ua.md describes the schematic and its benches.
