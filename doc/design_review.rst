@@ -29,7 +29,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
        The PNP ratio becomes 1:24 in centroid5x5, resistor units are 1.41 µm wide, MP1 to MP3 are at least 1,600 µm² with I·Rs near 0.3 V, the input pair is at least 4,000 µm² a side, the folding sinks are degenerated and the load is budgeted.
      - The sizing script's spread budget table, a 40-sample run on the schematic before any bg_ua layout, and the vref_spread row after extraction.
      - The 1:24 array in centroid5x5 is built and signed off as a coign case (the pnp_array cases in signoff/coign.toml).
-       The rest is open: comes with ``open:sizing:hand_sizing`` (the budget table) and ``bg_ua:spec:vref_spread`` (the 40-sample run).
+       The budget table is built: the hand-sizing script prints 0.402 % with its own coefficients and weights (doc/hand_sizing.md), and the 40-sample mismatch bench on the schematic gives 0.416 % at tt (doc/bg_ua.md).
+       open: the vref_spread row after extraction (``bg_ua:spec:vref_spread``) waits for the layout.
    * - R2
      - A 400 µm² nfet_01v8 folding sink at 0.4 µA needs L near 74 µm for strong inversion, but the model bins stop at 20.2 µm and ngspice stops every bench with "could not find a valid modelname".
        At 20 by 20 µm the sink runs at a gm/Id of 21 per volt and its input-referred offset grows from 0.08 % to about 0.5 % of VREF.
@@ -38,7 +39,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
        The SPICE writer repeats the series instances.
      - Stacked device, pair and mirror cases in signoff/coign.toml, and the sink's line in the sizing script's spread budget.
      - The stacks are built: the cases mp3 (two 20 µm gates), pair_lvt (five 10 µm gates), sink (four 20 µm gates), mp_lvt and bias_unit500 pass drc, lvs, pex and their benches in signoff/coign.toml, and tests/mos.tcl (mos_stack_in_series, mos_refuse_gate_too_long) checks the series instances and the refusal of a gate past 20.2 µm.
-       open: the sink's line in the spread budget comes with ``open:sizing:hand_sizing``
+       The sink's line of the spread budget is built (0.197 % for 1,600 µm² on Rn of 5 units, doc/hand_sizing.md).
    * - R3
      - At -40 °C the static bench finds the zero-current state at every corner.
        In a small core a .nodeset on VG alone left VREF near 1e-20 V at every temperature, nodesets at the 27 °C values were dead at -40 °C and ``dc temp -40 125 5`` was dead from its first point, so the guard withholds five binding figures.
@@ -46,7 +47,9 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Static figures come only from the live state, reached through the circuit's own start-up by a supply ramp (optran or a transient ahead of the measurement) or by nodesets on every core and amplifier node at that temperature's values.
        Temperature sweeps start at 27 °C and step outward, and the guard stays.
      - The static bench at -40 °C on every corner, and a bench test in which the guard refuses a dead state.
-     - open: comes with the benches of ``open:block:bg_ua_schematic`` and the static rows ``bg_ua:spec:supply_current``, ``bg_ua:spec:tc``, ``bg_ua:spec:line_regulation``, ``bg_ua:spec:psrr`` and ``bg_ua:spec:vref_level``
+     - The static bench reaches the live state at every temperature and corner from nodesets at that temperature's and corner's own values (benches/bg_ua/live_nodes.tcl writes them), and it prints all its figures at -40 °C on every corner of the schematic (doc/bg_ua.md).
+       The static_dead_core fault of signoff/bg_ua.toml is the bench test of the guard, with tests/static_guard.tcl for the reader of its log.
+       open: the rows after extraction (``bg_ua:spec:supply_current``, ``bg_ua:spec:tc``, ``bg_ua:spec:line_regulation``, ``bg_ua:spec:psrr``, ``bg_ua:spec:vref_level``) wait for the layout, and the nodesets reach inner nodes that the extracted netlist will not carry under the same names.
    * - R4
      - At tt, R1 sized from m = 25.6 comes to 49 units and gave a box TC of 156 ppm/°C in a small core with an ideal amplifier.
        The box optimum lay at 44 to 45 units (29 ppm/°C) because the box method wants the VREF peak near 40 to 55 °C, and one unit of R1 moved the TC by 25 to 35 ppm/°C.
@@ -54,7 +57,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - The derivation of m = 25.6 stays as the starting point.
        The sizing script then picks the R1 count with the lowest simulated box TC from -40 °C to 125 °C and prints TC against count.
      - The sizing script's table of TC against R1 count, and the tc row.
-     - open: comes with ``open:sizing:hand_sizing`` and ``bg_ua:spec:tc``
+     - The sizing script prints TC against R1 count from 20 to 40 units and picks 29 (24.5 ppm/°C in the sizing core), and the schematic gives 25.3 to 29.9 ppm/°C over the corners (doc/hand_sizing.md, doc/bg_ua.md).
+       open: the tc row after extraction (``bg_ua:spec:tc``).
    * - R5
      - coign::check on ``coign::mirror bias -ratios {1 1 2 2 4}`` cannot pass a centroid test, because the reference, IB1 and IB2 are one unit each and only one unit can sit at the centre.
        An ab pair likewise has its two centroids one pitch apart.
@@ -91,19 +95,22 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
        bg_ua extracts with parasitics "c" because wire resistance is negligible beside the resistor units, and the coign faults run the rule check alone.
        Each part has a budget on the 8-core machine (bg_ua 25 minutes, bg_ua-regulated 15, coign 10, build and tests 5).
      - The wall and CPU minutes of each part, recorded in doc/ci_budget.md at every landing that changes them, with the bench times first taken on the schematic.
-     - open: doc/ci_budget.md comes with the benches (``open:block:bg_ua_schematic`` and ``open:block:regulated``)
+     - doc/ci_budget.md holds the schematic's bench times (static at each corner, the 40 mismatch samples and the sign-off run).
+       open: the regulated configuration and the extracted runs are not built yet (``open:block:regulated``, ``open:block:bg_ua_layout``).
    * - R9
      - The mismatch bench printed three temperatures a sample, but the 40-sample statistic of the vref_spread row takes one value a sample.
      - Lesser
      - The mismatch bench runs at 27 °C only.
      - The mismatch bench and the vref_spread row.
-     - open: comes with ``open:block:bg_ua_schematic`` and ``bg_ua:spec:vref_spread``
+     - done on the schematic: the mismatch bench runs at 27 °C only and prints one vref_v a sample, and the vref_spread row takes 40 of them.
+       open: the row after extraction (``bg_ua:spec:vref_spread``).
    * - R10
      - Each bias ratio was taken against the reference current, which the extracted netlist does not expose, so no ratio could be measured after extraction.
      - Lesser
      - Each ratio is the output's unit current over the mean unit current of all five outputs, ``(I_k / r_k) / (ΣI / Σr)``.
      - bias_ratio1 to bias_ratio5 from the mismatch bench on the extracted netlist.
-     - open: comes with ``open:block:bias_tree``
+     - The mismatch bench prints bias_ratio1 to bias_ratio5 as (I_k / r_k) / (ΣI / Σr) from the outputs' own ammeters.
+       open: the ratios after extraction wait for the bias tree's layout (``open:block:bias_tree``).
    * - R11
      - The noise stretch row asks for 100 µVrms from 10 Hz to 100 kHz, but the core alone gave 243 µVrms (Q1's flicker noise 157 µV, the eight Q2 units 129 µV, R0 105 µV), 193 µV of it below 10 kHz.
      - Lesser
@@ -116,19 +123,23 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Lesser
      - Each unit is sized for 0.55 % at -40 °C (about 500 µm²).
      - The bias_ratio rows of the mismatch bench.
-     - open: comes with ``open:block:bias_tree``
+     - The bias units are 500 µm² (2 fingers of 10 by 25 µm), and the 40-sample ratios on the schematic are 0.12 % to 0.34 % at 27 °C (doc/bg_ua.md).
+       The -40 °C spread was not run, because the mismatch bench runs at 27 °C only.
+       open: the rows after extraction (``open:block:bias_tree``).
    * - R13
      - At ss, -40 °C and 1.62 V the input pair's source sits at 1.46 to 1.52 V, which drives a degenerated tail into triode.
      - Lesser
      - The tail is a wide undegenerated pfet_01v8_lvt in weak inversion.
      - The static bench at the low end of the line sweep, and the crossing run at ss, -40 °C and 1.62 V.
-     - open: comes with ``open:block:bg_ua_schematic``, ``bg_ua:spec:line_regulation`` and ``open:study:crossings``
+     - The tail is an undegenerated pfet_01v8_lvt, and the static bench runs the low end of the line sweep (1.62 V) at -40, 27 and 125 °C on every corner of the schematic.
+       open: the crossing run at ss, -40 °C and 1.62 V together (``open:study:crossings``) and the line_regulation row after extraction.
    * - R14
      - A supply dip and slow supply ramps were not benched, and a mismatched sample could sit in the zero state in the mismatch bench.
      - Lesser
      - The startup bench prints settle_us again for a second ramp after 50 µs at 0 V, the startup_slow stretch row covers a 1 ms ramp, and the mismatch bench reaches its state through the circuit's own start-up.
      - The startup row with both ramps, the startup_slow row and the mismatch bench.
-     - open: comes with ``open:block:bg_ua_schematic``, ``bg_ua:spec:startup`` and ``bg_ua:spec:vref_spread``
+     - A 40-sample run of the mismatch bench through the start-up (a transient op from zero with the supply stepped on) started every sample at 27 °C on the schematic, but the bench in CI reaches each sample from nodesets, because the transient's last point drifts by about 0.04 % in the bias ratios (doc/bg_ua.md).
+       open: the startup bench with its second ramp and the 1 ms ramp are not built yet (``bg_ua:spec:startup``).
    * - R15
      - ngspice drops res_xhigh_po's tc1 of -2.47e-3 per K because the kit writes the resistor body as a voltage-dependent expression.
        The flat bias outputs and the supply current margin at 125 °C therefore hold in simulation only.
@@ -136,7 +147,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - The sizing script computes the supply current at 125 °C with tc1 applied (about 31 % higher, near 4.1 µA), and the datasheet states the caveat.
        The effect on TC is case 9.2.
      - The sizing script's supply current at 125 °C and the datasheet.
-     - open: comes with ``open:sizing:hand_sizing``, ``open:view:datasheet`` and ``bg_ua:spec:supply_current``
+     - The sizing script gives 4.35 µA at 125 °C with tc1 by hand, against 3.32 to 3.34 µA in every simulation (doc/hand_sizing.md).
+       open: the datasheet's caveat (``open:view:datasheet``) and the supply_current row after extraction.
    * - R16
      - A compensation capacitor Cc of 8 to 10 pF and a resistor array of 12,000 to 20,000 µm² push bg_ua past the 0.04 mm² area stretch row.
      - Lesser
@@ -150,7 +162,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Before layout the sizing study must show start-up under 60 µs at the chosen pair size, on the schematic at every corner.
        The core current is the lever, within the supply budget.
      - The startup bench on the schematic at every corner before layout, and the startup row after extraction.
-     - open: comes with ``open:sizing:hand_sizing``, ``open:block:bg_ua_schematic`` and ``bg_ua:spec:startup``
+     - open: the startup bench is not built yet (``bg_ua:spec:startup``). On the schematic a supply step at -40 °C leaves the core dead at tt, and a 10 µs ramp starts it with an overshoot to 1.15 V (doc/bg_ua.md), so 60 µs is not shown.
    * - R18
      - A negative case of the rule check listed in signoff/coign.toml would fail the coign sign-off on purpose at every landing.
      - Lesser
@@ -196,7 +208,7 @@ Each concerns a part that is still to be built, so its rule goes into the descri
        The startup bench runs with the 3-sigma input-referred offset (amplifier, mirror and R1) forced in both signs.
      - The startup bench with the offset forced in both signs, and the startup row.
        The static bench already shows the state on the schematic, with no mismatch at all: at tt the core has a third DC solution with VA near 0.45 V at -20 °C (VREF 0.27 V, 1.42 µA in all) and near 0.31 V at 125 °C, where the amplifier's own offset (VA 0.37 mV above VB in the live state at 27 °C) meets the small current difference of Q1 and Q2.
-       An op at -20 °C from the 27 °C node values lands there, and so does a dc temperature sweep under the kit's compatibility mode, so every bench now starts each temperature from that temperature's own live node values.
+       An op at -20 °C from the 27 °C node values lands there, and so does a dc temperature sweep under the kit's compatibility mode, so the static bench now starts each temperature from that temperature's and corner's own live node values, and the mismatch bench goes through the start-up.
        In that state the start-up's MK still holds MS off.
      - open: the static bench refuses the state (VREF under 0.3 V), but the release rule and the startup bench are not built yet (``bg_ua:spec:startup``, the startup issue)
    * - 9.2
@@ -207,7 +219,8 @@ Each concerns a part that is still to be built, so its rule goes into the descri
      - The sizing script runs a second TC with res_xhigh_po's tc1 applied to every resistor value at each temperature.
        It picks the R1 count that meets 60 ppm/°C both with and without tc1, and the second figure is kept as a project row.
      - The sizing script's second TC figure, kept as a row of the project's configuration beside the tc row.
-     - open: not built yet (``open:sizing:hand_sizing``, ``bg_ua:spec:tc``)
+     - The sizing script runs both TCs and picks R1 = 29 units, at 24.5 ppm/°C flat and 45.4 ppm/°C with tc1 and tc2 put back in the sizing core (doc/hand_sizing.md, tests/hand_sizing.tcl).
+       open: the second figure is printed by the sizing script only and is not yet a row of the project's configuration. A signoff deck simulates the kit's resistor, whose tc1 ngspice drops, and a command bench that swaps in resistors with tc1 is not written.
    * - 9.3
      - M5 senses only the difference between its gate bias and VREF, and a replica that moves with the supply by the same amount d as VREF gives e = d - T(e - d), so the error stays e = d for any loop gain T.
        A replica derived from VREF itself makes the gate follow the source, and M5 senses nothing.

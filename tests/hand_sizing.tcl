@@ -80,11 +80,11 @@ test tc_current_factor_by_hand {
     expect {[hand_sizing::tc_current_factor 27] == 1.0} "not 1 at 27 C"
 }
 
-# 3.10 uA, flat to 125 C, then times 1.31937
+# 3.31 uA, flat to 125 C, then times 1/(1 - 2.47e-3 x 98) = 1.31937
 test supply_at_125_by_hand {
     set total [lindex [hand_sizing::supply_rows 1.0] end]
-    expect {abs([lindex $total 1] - 3.10) < 1e-9} "27 C total [lindex $total 1]"
-    expect {abs([lindex $total 3] - 4.0900) < 0.0005} "125 C total [lindex $total 3]"
+    expect {abs([lindex $total 1] - 3.31) < 1e-9} "27 C total [lindex $total 1]"
+    expect {abs([lindex $total 3] - 4.3671) < 0.0005} "125 C total [lindex $total 3]"
 }
 
 # {0.7 0.701 0.6995}: 1.5 mV over a mean of 0.7001667 V and 165 C
@@ -202,7 +202,7 @@ test size_off_grid_fails {
     refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes mp_stack 1]} "past the kit's 20.2 um bins"
 }
 
-set sizing_keys {n_pnp res_w res_l r0_units r1_units r2_units rs_units rn_units rc_units mp_w mp_l mp_stack
+set sizing_keys {n_pnp res_w res_l r0_units r1_units r2_units rs_units rn_units rc_units rl_units mp_w mp_l mp_stack
     pair_w pair_l pair_stack pair_fingers tail_w tail_l tail_stack tail_fingers load_w load_l load_stack
     load_fingers sink_w sink_l sink_stack casc_w casc_l casc_stack casc_fingers bias_w bias_l bias_stack
     cc_w cc_l cc_fingers start_w start_l start_stack}

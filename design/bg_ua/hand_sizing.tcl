@@ -32,6 +32,7 @@ namespace eval hand_sizing {
         rs_units 7
         rn_units 5
         rc_units 9
+        rl_units 10
         mp_w 39.99
         mp_l 40
         mp_stack 2
@@ -135,13 +136,15 @@ namespace eval hand_sizing {
     variable spread_target 0.40
     variable spread_limit 0.50
 
-    # supply current at tt, 27 C, in uA
+    # supply current at tt, 27 C, in uA: the schematic's branches, each a
+    # whole or a third of the core branch current of 0.31 uA
     variable supply_budget {
-        {core branches A, B and VREF} 0.90
-        {amplifier tail and cascode tops} 0.80
-        {amplifier bias branches} 0.30
+        {core branches A, B and VREF} 0.93
+        {amplifier tail and cascode loads} 0.62
+        {amplifier bias copies (sinks, cascodes, tail diode)} 0.52
+        {start-up sense copy} 0.10
         {bias reference} 0.10
-        {bias outputs, sunk from the load} 1.00
+        {bias outputs, sunk from the load} 1.04
     }
     variable supply_limit 5.0
 }
@@ -1195,11 +1198,12 @@ proc hand_sizing::budget {mismatch weights unit} {
     lappend rows [list "folding sinks, nfet, Rn $rn_units units" [format "%.0f um2, I*Rn %.3f V" $sink_area $drop] [expr {$offset_weight * 1e3 * $offset}]]
 
     # The loads have the MP finger's current density, so they take its
-    # coefficient and gm/Id.
+    # coefficient and gm/Id, and their Rl degenerates them as Rn does the sinks.
     set load_area [expr {$load_w * $load_fingers * $load_l}]
-    set load [expr {$mp_gm * $mp_coefficient / sqrt($load_area)}]
+    set drop [expr {$branch * $load_share * $rl_units * $unit}]
+    set load [degenerated [expr {$mp_coefficient / sqrt($load_area)}] [expr {$resistor / sqrt($rl_units)}] $mp_gm $drop]
     set offset [expr {sqrt(2) * $load * ($load_share / $pair_share) / $pair_gm}]
-    lappend rows [list "cascode loads, lvt" [format "%.0f um2" $load_area] [expr {$offset_weight * 1e3 * $offset}]]
+    lappend rows [list "cascode loads, lvt, Rl $rl_units units" [format "%.0f um2, I*Rl %.3f V" $load_area $drop] [expr {$offset_weight * 1e3 * $offset}]]
 
     # MP1 to MP3 with their Rs
     set mp_area [expr {$mp_w * $mp_l}]

@@ -8,6 +8,7 @@ set r2_units 16
 set rs_units 7
 set rn_units 5
 set rc_units 9
+set rl_units 10
 set mp_w 39.99
 set mp_l 40
 set mp_stack 2

@@ -40,7 +40,7 @@ This writes build/mine/q.mag and build/mine/q.spice, then guard_q, which places 
 | tests/faults/ | deliberate test-bug patches that signoff plants in a copy of the project |
 | benches/coign/ | testbenches of the case cells, and the resistor and MOS mismatch studies |
 | design/bg_ua/ | the bg_ua schematic (bg_ua.spice, hand-written), the hand-sizing script, the sizing it writes (sizing.tcl) and the parts generated from it (parts.spice) |
-| benches/bg_ua/ | the static and mismatch benches of bg_ua, and the reader of the static bench's log |
+| benches/bg_ua/ | the static and mismatch benches of bg_ua, the generator of their live-state nodesets (live_nodes.tcl) and the reader of the static bench's log |
 | signoff/ | sign-off configurations, the locked specification and the open list |
 | doc/ | library description, the bg_ua design and its sizing, the studies, the CI budget and the design review |
 

@@ -148,40 +148,41 @@ The kit column is the kit's own coefficient (sw_mm_vth0 for the MOS devices). Th
 
 ## VREF spread budget
 
-Each row is a sigma of VREF in % from the coefficients and weights above. An offset is referred to the input through the pair's gm/Id. The sinks (MN1, MN2) and loads (ML1, ML2) carry the core branch current and half of it, and the pair carries half of it a side. A device with source degeneration R spreads by √((σVT / (I·R + Id/gm))² + (σR · I·R / (I·R + Id/gm))²) in current. The loads have the MP finger's current density, so they take its coefficient and gm/Id. A string of k units spreads by the unit's sigma over √k.
+Each row is a sigma of VREF in % from the coefficients and weights above. An offset is referred to the input through the pair's gm/Id. The sinks (MN1, MN2) and loads (ML1, ML2) carry the core branch current and half of it, and the pair carries half of it a side. The sinks sit on Rn and the loads on Rl. A device with source degeneration R spreads by √((σVT / (I·R + Id/gm))² + (σR · I·R / (I·R + Id/gm))²) in current. The loads have the MP finger's current density, so they take its coefficient and gm/Id. A string of k units spreads by the unit's sigma over √k.
 
 | Source | Size | Sigma of VREF (%) |
 | --- | --- | --- |
 | input pair, pfet_01v8_lvt | 4000 µm² a side | 0.172 |
 | folding sinks, nfet_01v8, Rn 5 units | 1600 µm², I·Rn 0.213 V | 0.197 |
-| cascode loads, pfet_01v8_lvt | 800 µm² | 0.265 |
+| cascode loads, pfet_01v8_lvt, Rl 10 units | 800 µm², I·Rl 0.213 V | 0.098 |
 | MP1 to MP3 with Rs 7 units | 1600 µm², I·Rs 0.298 V | 0.238 |
 | R0, 4 units | 131 µm² a unit | 0.106 |
 | R1a and R1b, 29 units each | | 0.056 |
 | R2, 16 units | | 0.104 |
 | VEB of Q1 and Q2 | 1 and 24 units | 0.050 |
-| Total, root sum of squares | | 0.472 |
+| Total, root sum of squares | | 0.402 |
 
 Runs: `tclsh design/bg_ua/hand_sizing.tcl`, run folders build/sizing/mismatch (coefficients) and build/sizing/weights (weights).
 
-The total of 0.472 % meets the 0.5 % limit but misses the 0.40 % target. We size for the target because a 40-sample sigma scatters by about 11 %. The undegenerated cascode loads are the largest item. At 1,600 µm² each they would give 0.187 % and the total 0.433 %. Most of the sink row comes from the mismatch of Rn rather than of the sinks. The cascodes and the tail are left out, because the cascodes' own errors are divided by their gain and the tail's error is common to both sides. The script writes no sizing.tcl when the total is over 0.5 %.
+The total of 0.402 % meets the 0.5 % limit and sits at the 0.40 % target, which we size for because a 40-sample sigma scatters by about 11 %. A first sizing without Rl gave 0.472 %, with the loads' 0.265 % the largest item, so the loads now carry a resistor string of their own, as the sinks do. The 40-sample mismatch bench on the schematic gives 0.416 % (doc/bg_ua.md). Most of the sink row comes from the mismatch of Rn rather than of the sinks. The cascodes and the tail are left out, because the cascodes' own errors are divided by their gain and the tail's error is common to both sides. The script writes no sizing.tcl when the total is over 0.5 %.
 
 ## Supply current at 125 °C
 
-The supply budget at tt, 27 °C is 3.1 µA with the five bias outputs (1.0 µA). Every current of bg_ua is a copy of the core current, which resistors set. In the flat simulation the core branch current of the picked core goes from 0.3113 µA at 27 °C to 0.3101 µA at 125 °C. With tc1 the resistors are smaller at 125 °C, and every current scales by 1 / (1 + tc1 · (125 − 27)) = 1.319.
+The supply budget at tt, 27 °C is 3.31 µA with the five bias outputs (1.04 µA), branch by branch as the schematic draws them, each a whole or a third of the core branch current. Every current of bg_ua is a copy of the core current, which resistors set. In the flat simulation the core branch current of the picked core goes from 0.3113 µA at 27 °C to 0.3101 µA at 125 °C. With tc1 the resistors are smaller at 125 °C, and every current scales by 1 / (1 + tc1 · (125 − 27)) = 1.319.
 
 | Branch | 27 °C (µA) | 125 °C, kit (µA) | 125 °C, tc1 by hand (µA) |
 | --- | --- | --- | --- |
-| core branches A, B and VREF | 0.90 | 0.90 | 1.18 |
-| amplifier tail and cascode tops | 0.80 | 0.80 | 1.05 |
-| amplifier bias branches | 0.30 | 0.30 | 0.39 |
+| core branches A, B and VREF | 0.93 | 0.93 | 1.22 |
+| amplifier tail and cascode loads | 0.62 | 0.62 | 0.81 |
+| amplifier bias copies (sinks, cascodes, tail diode) | 0.52 | 0.52 | 0.68 |
+| start-up sense copy | 0.10 | 0.10 | 0.13 |
 | bias reference | 0.10 | 0.10 | 0.13 |
-| bias outputs, sunk from the load | 1.00 | 1.00 | 1.31 |
-| Total | 3.10 | 3.09 | 4.07 |
+| bias outputs, sunk from the load | 1.04 | 1.04 | 1.37 |
+| Total | 3.31 | 3.30 | 4.35 |
 
 Run: `tclsh design/bg_ua/hand_sizing.tcl`, deck core.sp, run folder build/sizing/core (the R1 = 29 cores).
 
-On silicon the supply current at 125 °C would be about 4.1 µA, under the 5 µA limit, while every simulation with the kit's models shows 3.1 µA. The tc core of the same run gives 0.4002 µA at 125 °C, 1.285 times the flat 27 °C figure, against 1.314 by hand. The hand rule leaves out tc2 (+2.7e−6/K²), so it is the higher of the two.
+On silicon the supply current at 125 °C would be about 4.35 µA, under the 5 µA limit, while the simulations with the kit's models show 3.32 to 3.34 µA (the static bench, doc/bg_ua.md). The tc core of the same run gives 0.4002 µA at 125 °C, 1.285 times the flat 27 °C figure, against 1.319 by hand. The hand rule leaves out tc2 (+2.7e−6/K²), so it is the higher of the two.
 
 ## Generated file
 
@@ -191,7 +192,7 @@ design/bg_ua/sizing.tcl has one `set KEY VALUE` line a key, after a first line t
 | --- | --- | --- | --- |
 | n_pnp | 24 | res_w, res_l | 1.41, 92.65 |
 | r0_units | 4 | r1_units | 29 |
-| r2_units | 16 | rs_units, rn_units, rc_units | 7, 5, 9 |
+| r2_units | 16 | rs_units, rn_units, rc_units, rl_units | 7, 5, 9, 10 |
 | mp_w, mp_l, mp_stack | 39.99, 40, 2 | pair_w, pair_l, pair_stack, pair_fingers | 20, 50, 5, 4 |
 | tail_w, tail_l, tail_stack, tail_fingers | 10, 20, 1, 2 | load_w, load_l, load_stack, load_fingers | 10, 40, 2, 2 |
 | sink_w, sink_l, sink_stack | 20, 80, 4 | casc_w, casc_l, casc_stack, casc_fingers | 5, 10, 1, 1 |

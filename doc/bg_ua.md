@@ -1,0 +1,92 @@
+# bg_ua
+
+bg_ua is a current-mode bandgap reference (the Banba arrangement) with a five-output bias tree, for 1.62 to 1.98 V and -40 to 125 °C. Three matched PMOS sources feed branch A (Q1, one pnp_05v5 unit, with R1a to VSS), branch B (R0 in series with Q2, 24 units, with R1b to VSS) and the output, where R2 to VSS makes VREF. A folded-cascode amplifier holds VA at VB by driving the common gate node VG, so
+
+VREF = R2 (ΔVBE / R0 + VEB / R1), with ΔVBE = VT ln 24.
+
+The schematic exists and is signed off against the specification on the schematic. Its layout is not drawn yet, so every binding row of signoff/bg_ua.toml stays open on signoff/pending with the schematic's figure beside it.
+
+## Ports
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VREF | output | reference voltage, about 0.68 V, for a load of up to 2 pF |
+| IB1, IB2 | output | 0.1 µA sinks |
+| IB3, IB4 | output | 0.2 µA sinks |
+| IB5 | output | 0.4 µA sink |
+
+The bias outputs sink current from their load, which must hold them above about 0.3 V. The benches hold them at 0.9 V.
+
+## Schematic
+
+design/bg_ua/bg_ua.spice is hand-written and holds four blocks: the core, the amplifier, the start-up and the bias tree. Every resistor string and every stacked or fingered MOS unit it names comes from design/bg_ua/parts.spice, which design/bg_ua/parts.tcl generates from design/bg_ua/sizing.tcl, and sizing.tcl is in turn written by the hand-sizing script (doc/hand_sizing.md). `make bg_ua` writes both files together into build/bg_ua/bg_ua.spice, the netlist that signoff reads.
+
+All resistors are res_xhigh_po units of 1.41 by 92.65 µm (136.9 kΩ at tt).
+
+| Device | Block | Model | Size | Current at tt, 27 °C |
+| --- | --- | --- | --- | --- |
+| MP1, MP2, MP3 | core | pfet_01v8_lvt | 2 fingers of 19.995 µm, 2 gates of 20 µm (1,600 µm²), Rs of 7 units | 0.31 µA each |
+| Q1, Q2 | core | pnp_05v5 W3p40L3p40 | 1 and 24 units | |
+| R0, R1a, R1b, R2 | core | res_xhigh_po | 4, 29, 29 and 16 units | |
+| M1, M2 | amplifier input pair | pfet_01v8_lvt | 4 fingers of 20 µm, 5 gates of 10 µm (4,000 µm² a side) | 0.13 µA each |
+| MT | amplifier tail | pfet_01v8_lvt | 2 fingers of 10 by 20 µm, no degeneration | 0.26 µA |
+| MN1, MN2 | folding sinks | nfet_01v8 | 2 fingers of 10 µm, 4 gates of 20 µm (1,600 µm²), Rn of 5 units | 0.31 µA each |
+| MC1, MC2 | cascodes | nfet_01v8 | 5 by 10 µm | |
+| ML1, ML2 | cascode loads | pfet_01v8_lvt | 2 fingers of 10 µm, 2 gates of 20 µm (800 µm²), Rl of 10 units | 0.18 µA each |
+| MPA, MPC | amplifier bias copies | pfet_01v8_lvt | as MP1, and a third of it | 0.31 and 0.10 µA |
+| CC | compensation, VG to VDD | pfet_01v8 | 4 fingers of 20 by 14 µm (1,120 µm² of gate) | |
+| MD, MM, MS, MK, MX | start-up | pfet_01v8_lvt, nfet_01v8 | 1 by 4 µm | leakage after start |
+| C1 | start-up | cap_mim_m3_1 | 22.21 by 22.21 µm (about 1 pF) | |
+| MPK | start-up sense copy | pfet_01v8_lvt | a third of MP1, Rs of 21 units | 0.10 µA |
+| MPB | bias reference copy | pfet_01v8_lvt | a third of MP1, Rs of 21 units | 0.10 µA |
+| bias mirror | bias tree | nfet_01v8 | units of 2 fingers of 10 µm, 2 gates of 12.5 µm (500 µm²), ratios 1 1 2 2 4 | 0.10 µA a unit |
+
+The amplifier folds the LVT input pair onto degenerated NMOS sinks, with NMOS cascodes and a PMOS mirror load. VB drives the side that the load mirror copies, so a rise of VB above VA raises VG and cuts the core current. The sinks are biased from a VG copy into a diode on Rn, and the cascodes from a third-size VG copy into a third-width cascode diode on three times Rc, which holds the folding nodes near 0.41 V, low enough for the pair to stay saturated with its inputs at 0.43 V at 125 °C. The tail has no source resistor, because the pair leaves it little headroom. It mirrors a third-width diode fed by a third-width sink copy. The loads sit on Rl, so that their threshold mismatch costs VREF 0.10 % instead of 0.27 %.
+
+The start-up charges C1 through the diode MD at power-on, and its mirror MM turns on MS, which pulls VG low. Once the core conducts, the sense copy MPK feeds the diode MKD, and MK holds the gate of MS low. MX empties C1 when VDD falls.
+
+## Benches
+
+The benches are hand-written ngspice decks that signoff runs with its own models, temperature and netlist. Each loads VREF with 2 pF and holds every bias output at 0.9 V through its own ammeter.
+
+| Bench | Deck | Analyses | Figures |
+| --- | --- | --- | --- |
+| static | benches/bg_ua/static.sp | op at 25 temperatures from 27 °C outward (7 °C steps hot, 6.7 °C steps cold), op at 1.62, 1.98 and 1.8 V at -40, 27 and 125 °C, ac at 1 kHz | tc_ppm, vref_v, idd_ua, line_mv_per_v, psrr_db |
+| mismatch | benches/bg_ua/mismatch.sp | op at 27 °C from the live node values, one sample a run | vref_v, bias_ratio1 to bias_ratio5 |
+
+The core has more than one DC state, and a bench that settles on the wrong one prints plausible figures of a circuit that is not running. On the tt schematic an op from the 27 °C node values lands at -20 °C in a state with VA near 0.45 V and VREF at 0.27 V, where the PNPs are still off and the amplifier's own offset (VA 0.37 mV above VB in the live state) meets the small current difference of Q1 and Q2. At ss, 125 °C and 1.62 V an op that needed gmin stepping from slightly wrong values found VREF at 0.93 V. signoff runs ngspice in the kit's compatibility mode, and in that mode a dc temperature sweep falls back to gmin stepping at many points and jumps between these states.
+
+The static bench therefore starts every temperature afresh, with nodesets on all 30 nodes of the core, the amplifier, the start-up and the bias reference at that temperature's and that corner's own live values. benches/bg_ua/live_nodes.tcl writes them into both decks: it starts each corner at 27 °C through the circuit's own start-up (an ngspice transient op), sweeps temperature from 27 °C outward without the compatibility mode, and fits each node to a quadratic in temperature plus a term in each of the kit's threshold shifts of pfet_01v8_lvt and nfet_01v8 (sw_vth0_...), which the corner models set. It must run again after any change of the schematic or its sizing.
+
+Every bench refuses to print from a state that is not live: a supply current below 1 µA, VREF below 0.3 V, or VA and VB more than 5 mV apart, at any temperature or either end of the line sweep. The static_dead_core fault of signoff/bg_ua.toml cuts branch B below VB, and on that copy the bench must print no figure at any temperature. benches/bg_ua/static_guard.tcl reads the bench's log and reports where it refused, and tests/static_guard.tcl holds its cases.
+
+The mismatch bench takes the same nodesets at 27 °C, which a sample's offset moves by a few mV. An earlier form of the bench reached each sample through the start-up instead (a 1 ms transient op from zero with the supply stepped on and C1 empty). On this schematic every one of its 40 samples started and gave a spread of 0.417 %, but the transient's last point still drifts by about 0.04 % in the bias ratios and each sample took 38 s, so the figures now come from a DC op. A supply ramp inside the transient op left one sample of 40 running for over 12 minutes.
+
+## Results on the schematic
+
+`signoff run signoff/bg_ua.toml` on the committed schematic gave these figures (spec/values.csv of its run folder, build/signoff/bg_ua). The TC, PSRR and line figures are the worst of the three temperatures at each corner.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| supply_current (µA) | ≤ 5 | 3.337 | 3.335 | 3.340 | 3.330 | 3.340 |
+| tc (ppm/°C) | ≤ 60 | 27.65 | 28.08 | 27.39 | 25.27 | 29.92 |
+| line_regulation (mV/V) | ≤ 3 | 0.062 | 0.060 | 0.250 | 0.121 | 0.133 |
+| psrr (dB) | ≥ 36 | 70.7 | 71.4 | 70.1 | 71.5 | 69.3 |
+| vref_level (V) | ≤ 1 | 0.6817 | 0.6819 | 0.6814 | 0.6804 | 0.6822 |
+
+| Row | Limit | 40 samples at tt, 27 °C |
+| --- | --- | --- |
+| vref_spread, sigma/mean | ≤ 0.005 | 0.00416 |
+| bias_mismatch_1 to _5, sigma/mean | ≤ 0.01 | 0.00319, 0.00352, 0.00228, 0.00177, 0.00125 |
+
+The spread budget of the hand sizing gives 0.402 %, against 0.416 % from the 40 samples. Earlier sizings with undegenerated loads (budget 0.472 %) gave 0.433 %, 0.471 % and 0.492 % on 40 samples each, which is why the loads got Rl.
+
+The resistors are flat with temperature in every simulation, because ngspice drops res_xhigh_po's tc1 (doc/hand_sizing.md). By hand, tc1 raises the supply current at 125 °C to about 4.35 µA, and the sizing core with tc1 put back gives a TC of 45.4 ppm/°C at R1 = 29 units against 24.5 ppm/°C flat. Neither figure is a signoff row.
+
+## Open points
+
+- At -40 °C the start-up does not start the core when the supply steps to 1.8 V with C1 empty: at tt the transient op ends after 1 ms with VA = VB near 0.38 V and VREF at 0.21 V, creeping up by about 2.5 mV a millisecond, and a transient op of the static bench found the same at ss and sf on an earlier sizing. With a 10 µs supply ramp at tt it starts, but VREF overshoots to 1.15 V at 80 µs before it settles. This is design review case 9.1, and the startup bench must show it.
+- The static bench's nodesets reach inner nodes of the amplifier and the start-up, which the extracted layout will not carry under the same names.
+- The schematic has no layout, so no row is met yet.

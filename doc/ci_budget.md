@@ -1,0 +1,28 @@
+# CI budget
+
+CI must end within 60 minutes on the 8-core machine. Each part has its own share: bg_ua 25 minutes, bg_ua-regulated 15, coign 10, and the build with the project's own tests 5. We record the wall and CPU time of each part at every landing that changes them, so that the cost on a 2-core machine can be read off as the CPU time over two.
+
+## bg_ua benches on the schematic
+
+Each bench was run alone with `signoff sim signoff/bg_ua.toml BENCH --schematic -j 1`, one corner a command and the five static corners side by side, on the schematic of the landing that brought the hand sizing and the two benches. CPU time is user time. ngspice runs one thread a run.
+
+| Bench | Corner | Runs | Wall (s) | CPU (s) |
+| --- | --- | --- | --- | --- |
+| static | tt | 1 | 33.5 | 33.2 |
+| static | ss | 1 | 25.9 | 25.8 |
+| static | ff | 1 | 24.9 | 24.7 |
+| static | sf | 1 | 33.8 | 33.6 |
+| static | fs | 1 | 26.4 | 26.1 |
+| mismatch | tt, 27 °C | 40 samples | 22.5 | 19.1 (3.3 more in the kernel) |
+
+The static bench spends its time in 34 operating points a corner, each after a reset that reloads the models. A form of the mismatch bench that reached every sample through a 1 ms transient op took about 38 s a sample, so it was dropped for CI (doc/bg_ua.md).
+
+## Whole runs
+
+| Part | Command | Wall (min) | CPU (min) |
+| --- | --- | --- | --- |
+| bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core fault | 2.2 | 4.4 |
+| of which spec | static at five corners, mismatch with 40 samples | 0.5 | |
+| of which faults | the static bench on a clean copy and on the faulted copy | 1.7 | |
+
+`signoff run` reports the seconds of each check and the whole run's wall and CPU time came from `time`. The static_dead_core fault costs more than the benches themselves, because signoff builds two copies of the project and runs the guard's static bench at tt on each.
