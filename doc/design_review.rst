@@ -220,7 +220,7 @@ Each concerns a part that is still to be built, so its rule goes into the descri
        It picks the R1 count that meets 60 ppm/°C both with and without tc1, and the second figure is kept as a project row.
      - The sizing script's second TC figure, kept as a row of the project's configuration beside the tc row.
      - The sizing script runs both TCs and picks R1 = 29 units, at 24.5 ppm/°C flat and 45.4 ppm/°C with tc1 and tc2 put back in the sizing core (doc/hand_sizing.md, tests/hand_sizing.tcl).
-       open: the second figure is printed by the sizing script only and is not yet a row of the project's configuration. A signoff deck simulates the kit's resistor, whose tc1 ngspice drops, and a command bench that swaps in resistors with tc1 is not written.
+       fixed: the tc1 bench of signoff/bg_ua.project.toml swaps every resistor unit of the netlist for one with tc1 and tc2 and runs the static bench's TC loop, and its row tc_with_tc1 gives 37.1 to 44.8 ppm/°C over the corners of the schematic (doc/bg_ua.md, tests/tc_with_tc1.tcl). The row is a stretch row until bg_ua has a layout, because the locked open list has no entry for a binding row of the project's own.
    * - 9.3
      - M5 senses only the difference between its gate bias and VREF, and a replica that moves with the supply by the same amount d as VREF gives e = d - T(e - d), so the error stays e = d for any loop gain T.
        A replica derived from VREF itself makes the gate follow the source, and M5 senses nothing.

@@ -55,6 +55,7 @@ The benches are hand-written ngspice decks that signoff runs with its own models
 | --- | --- | --- | --- |
 | static | benches/bg_ua/static.sp | op at 25 temperatures from 27 °C outward (7 °C steps hot, 6.7 °C steps cold), op at 1.62, 1.98 and 1.8 V at -40, 27 and 125 °C, ac at 1 kHz | tc_ppm, vref_v, idd_ua, line_mv_per_v, psrr_db |
 | mismatch | benches/bg_ua/mismatch.sp | op at 27 °C from the live node values, one sample a run | vref_v, bias_ratio1 to bias_ratio5 |
+| tc1 | benches/bg_ua/tc_with_tc1.tcl (a command) | the static bench's TC loop on the netlist with every resistor unit swapped for one with tc1 and tc2 | tc_ppm |
 
 The core has more than one DC state, and a bench that settles on the wrong one prints plausible figures of a circuit that is not running. On the tt schematic an op from the 27 °C node values lands at -20 °C in a state with VA near 0.45 V and VREF at 0.27 V, where the PNPs are still off and the amplifier's own offset (VA 0.37 mV above VB in the live state) meets the small current difference of Q1 and Q2. At ss, 125 °C and 1.62 V an op that needed gmin stepping from slightly wrong values found VREF at 0.93 V. signoff runs ngspice in the kit's compatibility mode, and in that mode a dc temperature sweep falls back to gmin stepping at many points and jumps between these states.
 
@@ -83,7 +84,11 @@ The mismatch bench takes the same nodesets at 27 °C, which a sample's offset mo
 
 The spread budget of the hand sizing gives 0.402 %, against 0.416 % from the 40 samples. Earlier sizings with undegenerated loads (budget 0.472 %) gave 0.433 %, 0.471 % and 0.492 % on 40 samples each, which is why the loads got Rl.
 
-The resistors are flat with temperature in every simulation, because ngspice drops res_xhigh_po's tc1 (doc/hand_sizing.md). By hand, tc1 raises the supply current at 125 °C to about 4.35 µA, and the sizing core with tc1 put back gives a TC of 45.4 ppm/°C at R1 = 29 units against 24.5 ppm/°C flat. Neither figure is a signoff row.
+The kit's resistors are flat with temperature in these simulations, because ngspice drops res_xhigh_po's tc1 (doc/hand_sizing.md). The tc1 bench puts it back: it swaps all 134 resistor units of the netlist for unit_tc of design/bg_ua/sizing/cells.spice, whose head and body carry the kit's tc1 and tc2, and runs the static bench's TC loop. The same run gave 39.9, 39.0, 40.8, 44.8 and 37.1 ppm/°C at tt, ss, ff, sf and fs, under the 60 ppm/°C limit, against 45.4 ppm/°C in the hand sizing's ideal core at R1 = 29 units. It is the stretch row tc_with_tc1 of signoff/bg_ua.project.toml until the layout exists. By hand, tc1 also raises the supply current at 125 °C to about 4.35 µA.
+
+The line figure was checked against a second simulation at tt and 27 °C: the small-signal gain from VDD to VREF at 0.1 Hz is 9.7e-3 mV/V, against 8.0e-3 mV/V from the ops at 1.62 and 1.98 V. Both are far under the limit, which is why the static bench lists line_mv_per_v as printed in its unit (as_printed).
+
+The static and mismatch benches also print vbe_v (V(VA), the VEB of Q1) and dvbe_v (V(VA) − V(Q2's emitter)) next to each vref_v, for a check of VREF against the hand formula. No row judges them.
 
 ## Open points
 

@@ -14,6 +14,7 @@ Each bench was run alone with `signoff sim signoff/bg_ua.toml BENCH --schematic 
 | static | sf | 1 | 33.8 | 33.6 |
 | static | fs | 1 | 26.4 | 26.1 |
 | mismatch | tt, 27 °C | 40 samples | 22.5 | 19.1 (3.3 more in the kernel) |
+| tc1 | all five, side by side | 5 | 3.8 | 15.9 |
 
 The static bench spends its time in 34 operating points a corner, each after a reset that reloads the models. A form of the mismatch bench that reached every sample through a 1 ms transient op took about 38 s a sample, so it was dropped for CI (doc/bg_ua.md).
 
@@ -21,8 +22,9 @@ The static bench spends its time in 34 operating points a corner, each after a r
 
 | Part | Command | Wall (min) | CPU (min) |
 | --- | --- | --- | --- |
-| bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core fault | 2.2 | 4.4 |
-| of which spec | static at five corners, mismatch with 40 samples | 0.5 | |
-| of which faults | the static bench on a clean copy and on the faulted copy | 1.7 | |
+| bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core fault | 2.5 | 4.3 |
+| of which spec | static and tc1 at five corners, mismatch with 40 samples | 0.4 | |
+| of which faults | the static bench on a clean copy and on the faulted copy | 2.1 | |
+| CI from a fresh clone | `bash .ci/run` with CI=true and an empty HOME: installs, build, tests, both sign-offs | 4.6 | 7.8 |
 
 `signoff run` reports the seconds of each check and the whole run's wall and CPU time came from `time`. The static_dead_core fault costs more than the benches themselves, because signoff builds two copies of the project and runs the guard's static bench at tt on each.
