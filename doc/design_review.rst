@@ -117,7 +117,8 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - None within 5 µA of supply current.
        The row stays printed as an expected miss, and the datasheet gives the analysis.
      - The noise bench's noise_uvrms row and the noise analysis in the datasheet.
-     - open: comes with ``open:view:datasheet``
+     - The noise bench prints noise_uvrms on the schematic: 109.7 to 195.3 µV over the corners and temperatures, 131.9 µV at tt and 27 °C, 74 % of its power from the PNPs' flicker noise (doc/bg_ua.md). The stretch row is missed as expected.
+       open: the datasheet's analysis (``open:view:datasheet``).
    * - R12
      - Bias units sized for 1 % current sigma miss the 1 % ratio rows, because a ratio carries both the output and the reference and weak inversion is 1.3 times worse at -40 °C.
      - Lesser
@@ -162,7 +163,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Before layout the sizing study must show start-up under 60 µs at the chosen pair size, on the schematic at every corner.
        The core current is the lever, within the supply budget.
      - The startup bench on the schematic at every corner before layout, and the startup row after extraction.
-     - open: the startup bench is not built yet (``bg_ua:spec:startup``). On the schematic a supply step at -40 °C leaves the core dead at tt, and a 10 µs ramp starts it with an overshoot to 1.15 V (doc/bg_ua.md), so 60 µs is not shown.
+     - open: the startup bench is written (benches/bg_ua/startup.sp) but not yet run by CI, because it takes minutes a temperature (``bg_ua:spec:startup``). Run by hand at tt and 27 °C it gave 149.8 µs and 123.2 µs, and on the schematic a supply step at -40 °C leaves the core dead at tt, while a 10 µs ramp starts it with an overshoot to 1.15 V (doc/bg_ua.md). So 60 µs is not met, and the loop and the start-up need another sizing.
    * - R18
      - A negative case of the rule check listed in signoff/coign.toml would fail the coign sign-off on purpose at every landing.
      - Lesser

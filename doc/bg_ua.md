@@ -55,6 +55,7 @@ The benches are hand-written ngspice decks that signoff runs with its own models
 | --- | --- | --- | --- |
 | static | benches/bg_ua/static.sp | op at 25 temperatures from 27 °C outward (7 °C steps hot, 6.7 °C steps cold), op at 1.62, 1.98 and 1.8 V at -40, 27 and 125 °C, ac at 1 kHz | tc_ppm, vref_v, idd_ua, line_mv_per_v, psrr_db |
 | mismatch | benches/bg_ua/mismatch.sp | op at 27 °C from the live node values, one sample a run | vref_v, bias_ratio1 to bias_ratio5 |
+| noise | benches/bg_ua/noise.sp | op and noise from 10 Hz to 100 kHz at -40, 27 and 125 °C | noise_uvrms |
 | tc1 | benches/bg_ua/tc_with_tc1.tcl (a command) | the static bench's TC loop on the netlist with every resistor unit swapped for one with tc1 and tc2 | tc_ppm |
 
 The core has more than one DC state, and a bench that settles on the wrong one prints plausible figures of a circuit that is not running. On the tt schematic an op from the 27 °C node values lands at -20 °C in a state with VA near 0.45 V and VREF at 0.27 V, where the PNPs are still off and the amplifier's own offset (VA 0.37 mV above VB in the live state) meets the small current difference of Q1 and Q2. At ss, 125 °C and 1.62 V an op that needed gmin stepping from slightly wrong values found VREF at 0.93 V. signoff runs ngspice in the kit's compatibility mode, and in that mode a dc temperature sweep falls back to gmin stepping at many points and jumps between these states.
@@ -92,6 +93,36 @@ The static and mismatch benches also print vbe_v (V(VA), the VEB of Q1) and dvbe
 
 ## Open points
 
+- The start-up and the loop are too slow for the startup row, and at -40 °C the start-up can fail. benches/bg_ua/startup.sp (10 µs ramps from 0 V, again after 50 µs at 0 V, and a 1 ms ramp, each judged against the live VREF of a forced op) is written but not yet run by CI, because one temperature of one corner took 6.6 minutes of CPU. Run by hand on a copy of the tt run folder at 27 °C, it gave settle_us of 149.8 µs and 123.2 µs against the 100 µs limit, and VREF had not settled 300 µs after the end of the 1 ms ramp.
 - At -40 °C the start-up does not start the core when the supply steps to 1.8 V with C1 empty: at tt the transient op ends after 1 ms with VA = VB near 0.38 V and VREF at 0.21 V, creeping up by about 2.5 mV a millisecond, and a transient op of the static bench found the same at ss and sf on an earlier sizing. With a 10 µs supply ramp at tt it starts, but VREF overshoots to 1.15 V at 80 µs before it settles. This is design review case 9.1, and the startup bench must show it.
 - The static bench's nodesets reach inner nodes of the amplifier and the start-up, which the extracted layout will not carry under the same names.
 - The schematic has no layout, so no row is met yet.
+
+## Noise
+
+benches/bg_ua/noise.sp runs a noise analysis of VREF, referred to VDD, from 10 Hz to 100 kHz at 20 points a decade, with VREF loaded by 2 pF. It reaches the live state at 27, 125 and -40 °C with the static bench's nodesets and refuses to print from a dead core in the same way. The noise analysis solves its own operating point from the same nodesets. A copy of the bench that printed Q1's collector current and the drain current of a unit of M1 before and after the noise analysis found them equal at every corner and temperature, so the noise comes from the state that passed the life check. The bench prints the integrated output noise as noise_uvrms. It also writes two files for each temperature into its run folder. noise_T.txt holds the integrated contribution of every device and of each of its generators, and noise_spectrum_T.txt holds the output density in V/√Hz.
+
+`signoff sim signoff/bg_ua.toml noise --schematic -j 2` gave these figures (build/signoff/bg_ua.sim.noise/spec). The stretch row noise (at most 100 µV) is missed at every corner.
+
+| Corner | 27 °C (µV rms) | 125 °C (µV rms) | -40 °C (µV rms) |
+| --- | --- | --- | --- |
+| tt | 131.87 | 124.87 | 142.07 |
+| ss | 120.13 | 115.40 | 128.72 |
+| ff | 143.54 | 134.40 | 155.20 |
+| sf | 181.14 | 166.03 | 195.29 |
+| fs | 111.75 | 109.70 | 118.37 |
+
+Most of it is the flicker noise of the PNPs, which makes up 113.6 µV of the 131.9 µV at tt, 27 °C (74 % of the noise power). Summed over the units of each schematic device, the largest contributors there are:
+
+| Device | Units | Contribution (µV rms) | Share of the noise power |
+| --- | --- | --- | --- |
+| Q1 | 1 | 96.2 | 53 % |
+| Q2 | 24 | 64.7 | 24 % |
+| M1 | 20 | 33.8 | 7 % |
+
+The log ranks ngspice's own devices, which are single units, so at tt, 27 °C it names Q1 (96.2 µV) and the two fingers of the tail's diode MPT (15.2 µV each), while Q2 only shows up as 24 units of 13.2 µV. ngspice cannot loop over the vectors of a plot, so the bench ranks the printed plot with grep and sort through ngspice's shell command. The corners move the PNP's current gain, and the spread between them follows Q1's base current (20.7 nA at sf, 10.7 nA at tt and 6.7 nA at fs, at 27 °C), whose flicker noise grows as Ib^0.65 in amplitude.
+
+We checked the tt, 27 °C figure in two ways.
+
+- Integrating the 81 points of noise_spectrum_27.txt (tt run folder) with the trapezoid rule gives 132.08 µV, against 131.87 µV from ngspice. The trapezoid rule reads a 1/f density about 0.2 % high at this spacing.
+- Q1's flicker noise was estimated by hand. The kit's model gives a base current density of KF·Ib^AF/f with KF = 4.94e-11 and AF = 1.302, which for Ib = 10.68 nA is 1.44e-11 A/√Hz at 10 Hz. This current flows into VA. Because the loop holds VA at VB, VREF moves by R2·gB/(gA - gB) = 0.809 MΩ per unit of that current, where gA is 1/R1 plus Q1's emitter conductance (5.82 µS) and gB is 1/R1 plus the conductance of R0 in series with Q2 (1/720.7 kΩ). That gives 11.65 µV/√Hz at 10 Hz, and ngspice's own density for Q1's flicker generator at 10 Hz is 11.63 µV/√Hz. Integrated over the band with this flat gain, the estimate is 111.8 µV, against ngspice's 94.7 µV for the same generator, because the loop's gain falls above a few kHz (at 10 kHz the simulated density is 0.62 of the flat estimate).
