@@ -163,7 +163,7 @@ Several figures were taken on the first design of bg_ua, which used a 1:8 PNP ra
      - Before layout the sizing study must show start-up under 60 µs at the chosen pair size, on the schematic at every corner.
        The core current is the lever, within the supply budget.
      - The startup bench on the schematic at every corner before layout, and the startup row after extraction.
-     - open: the startup bench is written (benches/bg_ua/startup.sp) but not yet run by CI, because it takes minutes a temperature (``bg_ua:spec:startup``). Run by hand at tt and 27 °C it gave 149.8 µs and 123.2 µs, and on the schematic a supply step at -40 °C leaves the core dead at tt, while a 10 µs ramp starts it with an overshoot to 1.15 V (doc/bg_ua.md). So 60 µs is not met, and the loop and the start-up need another sizing.
+     - open: the startup bench runs in CI on the schematic and gives 88 to 163 µs after the fast ramps, and no settling within 300 µs at -40 °C at ss and sf and after every 1 ms ramp (doc/bg_ua.md, ``bg_ua:spec:startup``). So 60 µs is not met, and the loop and the start-up need another design.
    * - R18
      - A negative case of the rule check listed in signoff/coign.toml would fail the coign sign-off on purpose at every landing.
      - Lesser
@@ -208,10 +208,10 @@ Each concerns a part that is still to be built, so its rule goes into the descri
      - MS is released only above the core current at which the PNPs carry most of the branch current at -40 °C, with margin.
        The startup bench runs with the 3-sigma input-referred offset (amplifier, mirror and R1) forced in both signs.
      - The startup bench with the offset forced in both signs, and the startup row.
-       The static bench already shows the state on the schematic, with no mismatch at all: at tt the core has a third DC solution with VA near 0.45 V at -20 °C (VREF 0.27 V, 1.42 µA in all) and near 0.31 V at 125 °C, where the amplifier's own offset (VA 0.37 mV above VB in the live state at 27 °C) meets the small current difference of Q1 and Q2.
+       The static bench showed the state on the first sizing of the schematic, with no mismatch at all: at tt the core had a third DC solution with VA near 0.45 V at -20 °C (VREF 0.27 V, 1.42 µA in all) and near 0.31 V at 125 °C, where the amplifier's own offset (VA 0.37 mV above VB in the live state at 27 °C on that sizing) meets the small current difference of Q1 and Q2.
        An op at -20 °C from the 27 °C node values lands there, and so does a dc temperature sweep under the kit's compatibility mode, so the static bench now starts each temperature from that temperature's and corner's own live node values, and the mismatch bench goes through the start-up.
        In that state the start-up's MK still holds MS off.
-     - open: the static bench refuses the state (VREF under 0.3 V), but the release rule and the startup bench are not built yet (``bg_ua:spec:startup``, the startup issue)
+     - open: the startup bench now shows the case on the schematic without any forced offset: after a 1 ms ramp the start-up lets go while the core carries a few tens of nA, at every corner and temperature, and at -40 °C at ss and sf the fast ramps do not settle either (doc/bg_ua.md). The release rule is not built yet, and the offset is not yet forced in the bench (``bg_ua:spec:startup``).
    * - 9.2
      - The box-TC search tunes R1 on resistors that ngspice keeps flat, but on silicon tc1 makes the PTAT current 1.32 times the simulated value at 125 °C and 0.86 times at -40 °C.
        VEB then moves by +9.5 mV and -3.1 mV, VREF by +5.0 mV and -1.6 mV through R2/R1 = 17/32, and the 6.7 mV tilt on 0.67 V over 165 °C is about 60 ppm/°C.

@@ -55,10 +55,11 @@ The benches are hand-written ngspice decks that signoff runs with its own models
 | --- | --- | --- | --- |
 | static | benches/bg_ua/static.sp | op at 25 temperatures from 27 °C outward (7 °C steps hot, 6.7 °C steps cold), op at 1.62, 1.98 and 1.8 V at -40, 27 and 125 °C, ac at 1 kHz | tc_ppm, vref_v, idd_ua, line_mv_per_v, psrr_db |
 | mismatch | benches/bg_ua/mismatch.sp | op at 27 °C from the live node values, one sample a run | vref_v, bias_ratio1 to bias_ratio5 |
+| startup | benches/bg_ua/startup.sp | at -40, 27 and 125 °C: forced op for the live VREF, tran of a 10 µs ramp from 0 V and again after 50 µs at 0 V, tran of a 1 ms ramp | settle_us (both fast ramps), slow_settle_us |
 | noise | benches/bg_ua/noise.sp | op and noise from 10 Hz to 100 kHz at -40, 27 and 125 °C | noise_uvrms |
 | tc1 | benches/bg_ua/tc_with_tc1.tcl (a command) | the static bench's TC loop on the netlist with every resistor unit swapped for one with tc1 and tc2 | tc_ppm |
 
-The core has more than one DC state, and a bench that settles on the wrong one prints plausible figures of a circuit that is not running. On the tt schematic an op from the 27 °C node values lands at -20 °C in a state with VA near 0.45 V and VREF at 0.27 V, where the PNPs are still off and the amplifier's own offset (VA 0.37 mV above VB in the live state) meets the small current difference of Q1 and Q2. At ss, 125 °C and 1.62 V an op that needed gmin stepping from slightly wrong values found VREF at 0.93 V. signoff runs ngspice in the kit's compatibility mode, and in that mode a dc temperature sweep falls back to gmin stepping at many points and jumps between these states.
+The core has more than one DC state, and a bench that settles on the wrong one prints plausible figures of a circuit that is not running. On the first sizing of the schematic at tt, whose amplifier held VA 0.37 mV above VB in the live state, an op from the 27 °C node values landed at -20 °C in a state with VA near 0.45 V and VREF at 0.27 V, where the PNPs are still off and that offset meets the small current difference of Q1 and Q2. The current sizing holds VA only 0.015 mV above VB at 27 °C (see VREF against the hand formula below), and that state was not looked for again, but the slow states of the start-up below show the same mechanism. On a later sizing, at ss, 125 °C and 1.62 V, an op that needed gmin stepping from slightly wrong values found VREF at 0.93 V. signoff runs ngspice in the kit's compatibility mode, and in that mode a dc temperature sweep falls back to gmin stepping at many points and jumps between these states.
 
 The static bench therefore starts every temperature afresh, with nodesets on all 30 nodes of the core, the amplifier, the start-up and the bias reference at that temperature's and that corner's own live values. benches/bg_ua/live_nodes.tcl writes them into both decks: it starts each corner at 27 °C through the circuit's own start-up (an ngspice transient op), sweeps temperature from 27 °C outward without the compatibility mode, and fits each node to a quadratic in temperature plus a term in each of the kit's threshold shifts of pfet_01v8_lvt and nfet_01v8 (sw_vth0_...), which the corner models set. It must run again after any change of the schematic or its sizing.
 
@@ -93,7 +94,16 @@ The static and mismatch benches also print vbe_v (V(VA), the VEB of Q1) and dvbe
 
 ## Open points
 
-- The start-up and the loop are too slow for the startup row, and at -40 °C the start-up can fail. benches/bg_ua/startup.sp (10 µs ramps from 0 V, again after 50 µs at 0 V, and a 1 ms ramp, each judged against the live VREF of a forced op) is written but not yet run by CI, because one temperature of one corner took 6.6 minutes of CPU. Run by hand on a copy of the tt run folder at 27 °C, it gave settle_us of 149.8 µs and 123.2 µs against the 100 µs limit, and VREF had not settled 300 µs after the end of the 1 ms ramp.
+- The start-up and the loop are too slow for the startup row, and at -40 °C the start-up can fail. `signoff sim signoff/bg_ua.toml startup --schematic` gave the figures below (µs; 300 means VREF was not within 1 % of the forced op's VREF, or was dead, 300 µs after the start of a fast ramp or the end of the slow one). A run at tt and 27 °C with a maximum step of 1 µs instead of 4 µs gave 149.8 and 123.2 µs against 148.4 and 124.1 µs. Every 1 ms ramp fails: the start-up fires while the supply is still too low for the core and has let go by the time it is high enough, so the core creeps up from a few tens of nA.
+
+| Corner | 27 °C, first and second ramp | 125 °C | -40 °C | 1 ms ramp, every temperature |
+| --- | --- | --- | --- | --- |
+| tt | 148.4, 124.1 | 145.8, 131.2 | 157.1, 138.7 | 300 |
+| ss | 154.0, 88.4 | 152.7, 138.8 | 300, 300 | 300 |
+| ff | 144.5, 131.4 | 112.5, 104.1 | 145.0, 115.8 | 300 |
+| sf | 156.5, 121.6 | 155.5, 140.0 | 300, 300 | 300 |
+| fs | 145.7, 132.2 | 162.7, 156.7 | 141.1, 117.9 | 300 |
+
 - At -40 °C the start-up does not start the core when the supply steps to 1.8 V with C1 empty: at tt the transient op ends after 1 ms with VA = VB near 0.38 V and VREF at 0.21 V, creeping up by about 2.5 mV a millisecond, and a transient op of the static bench found the same at ss and sf on an earlier sizing. With a 10 µs supply ramp at tt it starts, but VREF overshoots to 1.15 V at 80 µs before it settles. This is design review case 9.1, and the startup bench must show it.
 - The static bench's nodesets reach inner nodes of the amplifier and the start-up, which the extracted layout will not carry under the same names.
 - The schematic has no layout, so no row is met yet.
@@ -126,3 +136,42 @@ We checked the tt, 27 °C figure in two ways.
 
 - Integrating the 81 points of noise_spectrum_27.txt (tt run folder) with the trapezoid rule gives 132.08 µV, against 131.87 µV from ngspice. The trapezoid rule reads a 1/f density about 0.2 % high at this spacing.
 - Q1's flicker noise was estimated by hand. The kit's model gives a base current density of KF·Ib^AF/f with KF = 4.94e-11 and AF = 1.302, which for Ib = 10.68 nA is 1.44e-11 A/√Hz at 10 Hz. This current flows into VA. Because the loop holds VA at VB, VREF moves by R2·gB/(gA - gB) = 0.809 MΩ per unit of that current, where gA is 1/R1 plus Q1's emitter conductance (5.82 µS) and gB is 1/R1 plus the conductance of R0 in series with Q2 (1/720.7 kΩ). That gives 11.65 µV/√Hz at 10 Hz, and ngspice's own density for Q1's flicker generator at 10 Hz is 11.63 µV/√Hz. Integrated over the band with this flat gain, the estimate is 111.8 µV, against ngspice's 94.7 µV for the same generator, because the loop's gain falls above a few kHz (at 10 kHz the simulated density is 0.62 of the flat estimate).
+
+## VREF against the hand formula
+
+Because every resistor is made of equal res_xhigh_po units, the hand formula only needs the drawn counts of design/bg_ua/sizing.tcl (R0 of 4, R1 of 29 and R2 of 16 units):
+
+VREF = (16/4) ΔVBE + (16/29) VEB.
+
+benches/bg_ua/vref_check.tcl puts the vbe_v and dvbe_v of every live point of the static and mismatch benches into this formula, with the counts read from sizing.tcl, and compares the result with the vref_v printed beside them. It reads the logs of a signoff run folder (build/signoff/bg_ua by default):
+
+```
+tclsh benches/bg_ua/vref_check.tcl ?RUN_FOLDER?
+```
+
+It prints the worst relative error (VREF − hand) / hand of each run and the worst of all, and exits 1 when that is over 1.5 % in magnitude. A point where the bench refused is reported and left out. A missing folder, a log that can't be read, a figure that is not a number, a cut-off triple, or a static log without an outcome at each of its three temperatures makes it exit 2. Logs of other benches (startup) are skipped, because they print no vbe_v. tests/vref_check.tcl holds its cases.
+
+The formula reads VEB at VA, while R0 and R1b sit at VB, so an amplifier offset enters both of its terms. MP1, R1a and the VEB of the PNPs only move VA and Q2's emitter, which the check reads, so they drop out. The error of a mismatch sample then has the following sigma, from the coefficients and the budget of doc/hand_sizing.md. The offset is the root sum of squares of the pair, sink and load rows, each divided by the offset weight of 0.721 % per mV, and the sigma of one MP device is the MP row over the root sum of squares of its three weights.
+
+| Source | Sigma | Weight on the error | Sigma of the error (%) |
+| --- | --- | --- | --- |
+| amplifier offset | 0.387 mV | −0.668 % per mV, (16/4 + 16/29) / VREF | 0.259 |
+| MP2 and MP3 | 0.137 % each | −1 and +1 | 0.194 |
+| R0, 4 units | 0.208 % | −0.49 | 0.102 |
+| R1b, 29 units | 0.077 % | −0.51 | 0.039 |
+| R2, 16 units | 0.104 % | +1 | 0.104 |
+| Total, root sum of squares | | | 0.357 |
+
+The bound of 1.5 % is four times that sigma, rounded up. A count of R1 one unit off (28 or 30 drawn against 29 in sizing.tcl) still shows as 1.7 to 2.1 % at 27 and -40 °C, where the corners without mismatch sit under 0.03 %.
+
+`tclsh benches/bg_ua/vref_check.tcl` on the run folder of `signoff run signoff/bg_ua.toml` (build/signoff/bg_ua) gave a worst error of +0.950 % at sample 19 of the mismatch bench (spec/mismatch/tt_sample_19), within the bound. The 40 samples have a mean error of −0.004 % and a sigma of 0.388 %, against 0.357 % from the table. The static bench's worst is −0.094 % at fs and 125 °C.
+
+| Corner | 27 °C (%) | 125 °C (%) | -40 °C (%) |
+| --- | --- | --- | --- |
+| tt | −0.018 | −0.077 | +0.026 |
+| ss | −0.018 | −0.077 | +0.026 |
+| ff | −0.017 | −0.079 | +0.026 |
+| sf | −0.020 | −0.075 | +0.026 |
+| fs | −0.017 | −0.094 | +0.026 |
+
+Most of the static error is the mirror. A copy of the tt static deck with 0 V sources in the core branches splits the −0.077 % at 125 °C into −0.063 % from MP3 carrying less current than MP2, −0.013 % from VA sitting 0.019 mV above VB, and about −0.001 % from the resistor units, whose values differ by up to 0.014 % between the strings. At 27 °C the same copy gave VA 0.015 mV above VB.

@@ -15,6 +15,7 @@ Each bench was run alone with `signoff sim signoff/bg_ua.toml BENCH --schematic 
 | static | fs | 1 | 26.4 | 26.1 |
 | mismatch | tt, 27 °C | 40 samples | 22.5 | 19.1 (3.3 more in the kernel) |
 | tc1 | all five, side by side | 5 | 3.8 | 15.9 |
+| startup | all five, side by side | 5 | 328 | 940 |
 | noise | tt, ss, ff, sf, fs, two at a time | 1 each | 2.4 to 2.7 each | 2.4 to 2.7 each (0.3 more in the kernel) |
 
 The static bench spends its time in 34 operating points a corner, each after a reset that reloads the models. A form of the mismatch bench that reached every sample through a 1 ms transient op took about 38 s a sample, so it was dropped for CI (doc/bg_ua.md).
