@@ -2,7 +2,7 @@
 
 coign is a Magic Tcl library of analog layout primitives for SKY130. Each generator paints one cell from nothing but the PDK's layers, writes it as NAME.mag and writes a matching SPICE subcircuit NAME.spice beside it, so that a layout can be driven from a script and checked against its own netlist. We prove the library with bg_ua, a microwatt current-mode bandgap reference with a five-output bias tree, built from coign primitives alone. Its specification is locked in signoff/bg_ua.limits.toml.
 
-This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static and mismatch benches, signed off against the specification on the schematic. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
+This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static, mismatch, startup, noise and tc1 benches, judged against the specification on the schematic, where it meets every binding row except start-up. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
 
 ## Set-up
 
@@ -40,7 +40,7 @@ This writes build/mine/q.mag and build/mine/q.spice, then guard_q, which places 
 | tests/faults/ | deliberate test-bug patches that signoff plants in a copy of the project |
 | benches/coign/ | testbenches of the case cells, and the resistor and MOS mismatch studies |
 | design/bg_ua/ | the bg_ua schematic (bg_ua.spice, hand-written), the hand-sizing script, the sizing it writes (sizing.tcl) and the parts generated from it (parts.spice) |
-| benches/bg_ua/ | the static and mismatch benches of bg_ua, the generator of their live-state nodesets (live_nodes.tcl) and the reader of the static bench's log |
+| benches/bg_ua/ | the benches of bg_ua (static, mismatch, startup, noise, and tc_with_tc1.tcl for the TC with the resistors' tc1), the generator of their live-state nodesets (live_nodes.tcl), the reader of the static bench's log (static_guard.tcl) and the check of VREF against the hand formula (vref_check.tcl) |
 | signoff/ | sign-off configurations, the locked specification and the open list |
 | doc/ | library description, the bg_ua design and its sizing, the studies, the CI budget and the design review |
 
@@ -49,7 +49,7 @@ This writes build/mine/q.mag and build/mine/q.spice, then guard_q, which places 
 | Configuration | Kind | Cells | Checks that apply |
 | --- | --- | --- | --- |
 | signoff/coign.toml | cells | every case cell of tests/cases/ | lock, drc, lvs, pex, lef, original, logic (through each cell's bench), spec, faults |
-| signoff/bg_ua.toml | analog | bg_ua (schematic only so far) | lock, spec (on the schematic until the layout exists), faults |
+| signoff/bg_ua.toml | analog | bg_ua (schematic only so far) | lock, spec (on the schematic until the layout exists), faults; `make signoff` then runs benches/bg_ua/vref_check.tcl on its run folder |
 
 Each PNP array case has a bench that drives the same current into every PNP unit and prints the unit count that the EN group shows against E1 (`ratio`). The drawn count is 8, or 24 for q24, and the rows allow 5 % either side, so a unit that is missing or wired to the wrong group fails. The resistor, MOS and capacitor cases have benches of their own, which doc/coign.md describes.
 

@@ -27,6 +27,6 @@ The static bench spends its time in 34 operating points a corner, each after a r
 | bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core fault, then `tclsh benches/bg_ua/vref_check.tcl` | 8.0 | 21.9 |
 | of which spec | static, startup, noise and tc1 at five corners, mismatch with 40 samples | 6.3 | |
 | of which faults | the static bench on a clean copy and on the faulted copy | 1.6 | |
-| CI from a fresh clone | `bash .ci/run` with CI=true and an empty HOME: installs, build, tests, both sign-offs | 4.6 | 7.8 |
+| CI from a fresh clone | `bash .ci/run` with CI=true and an empty HOME: installs, build, tests, both sign-offs and the VREF check | 11.0 | 26.1 |
 
 `signoff run` reports the seconds of each check, and the whole run's wall and CPU time came from `time`. The startup bench takes most of the spec check, about 5.5 minutes of wall time with the five corners side by side. The static_dead_core fault builds two copies of the project and runs the guard's static bench at tt on each.
