@@ -4,7 +4,7 @@ bg_ua is a current-mode bandgap reference (the Banba arrangement) with a five-ou
 
 VREF = R2 (ΔVBE / R0 + VEB / R1), with ΔVBE = VT ln 24.
 
-The schematic exists and is signed off against the specification on the schematic. Its layout is not drawn yet, so every binding row of signoff/bg_ua.toml stays open on signoff/pending with the schematic's figure beside it.
+The schematic exists, and signoff judges it against the specification: it meets every binding row except the start-up row. Its layout is not drawn yet, so bg_ua is not signed off, and every binding row of signoff/bg_ua.toml stays open on signoff/pending with the schematic's figure beside it.
 
 ## Ports
 
@@ -94,7 +94,7 @@ The static and mismatch benches also print vbe_v (V(VA), the VEB of Q1) and dvbe
 
 ## Open points
 
-- The start-up and the loop are too slow for the startup row, and at -40 °C the start-up can fail. `signoff sim signoff/bg_ua.toml startup --schematic` gave the figures below (µs; 300 means VREF was not within 1 % of the forced op's VREF, or was dead, 300 µs after the start of a fast ramp or the end of the slow one). A run at tt and 27 °C with a maximum step of 1 µs instead of 4 µs gave 149.8 and 123.2 µs against 148.4 and 124.1 µs. Every 1 ms ramp fails: the start-up fires while the supply is still too low for the core and has let go by the time it is high enough, so the core creeps up from a few tens of nA.
+- The start-up and the loop are too slow for the startup row, and at -40 °C the start-up can fail. `signoff sim signoff/bg_ua.toml startup --schematic` gave the figures below (µs; 300 means VREF was not within 1 % of the forced op's VREF, or was dead, 300 µs after the start of a fast ramp or the end of the slow one). A run at tt and 27 °C with a maximum step of 1 µs instead of 4 µs gave 149.8 and 123.2 µs against 148.4 and 124.1 µs. Every 1 ms ramp fails: the start-up fires while the supply is still too low for the core and has let go by the time it is high enough, so the core creeps up from a few tens of nA. A copy of the tt run with CC cut to two of its four fingers gave 144.9 and 122.6 µs at 27 °C, so the compensation capacitor does not set the settling time. The input pair's gate capacitance on VA and VB is the next suspect, and it was not simulated.
 
 | Corner | 27 °C, first and second ramp | 125 °C | -40 °C | 1 ms ramp, every temperature |
 | --- | --- | --- | --- | --- |
