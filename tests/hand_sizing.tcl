@@ -8,35 +8,7 @@ set scratch [file join $root build sizing tests]
 file delete -force $scratch
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-# The script must fail, and its message must hold the given words.
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc case_text {name} {
     global cases
@@ -267,5 +239,4 @@ test ptat_against_core {
     refused {hand_sizing::check_ptat $hand 0 0.05} "simulated PTAT current is 0"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -8,35 +8,7 @@ set scratch [file join $root build mos_mismatch tests]
 file delete -force $scratch
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-# The script must fail, and its message must hold the given words.
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(1e-30, abs($expected))}
@@ -481,5 +453,4 @@ test nominal_route_against_tt {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -6,35 +6,7 @@ source [file join $root benches coign res_segment_study.tcl]
 set cases [file join $root tests cases res_segment]
 set scratch [file join $root build res_segment tests]
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-# The script must fail, and its message must hold the given words.
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
@@ -252,5 +224,4 @@ test heads_and_body_probe {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -5,34 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches bg_ua static_guard.tcl]
 set cases [file join $root tests cases static_guard]
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc verdict_of {name} {
     global cases
@@ -98,5 +71,4 @@ test missing_log_fails {
     refused {verdict_of no_such_log} "there is no"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -5,34 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches bg_ua tc_with_tc1.tcl]
 set cases [file join $root tests cases tc_with_tc1]
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc case {name} {
     global cases
@@ -83,9 +56,19 @@ test nodes_block_of_static_bench {
     expect {[regexp -all -line {^\.nodeset } $block] == 30} "nodesets [regexp -all -line {^\.nodeset } $block]"
 }
 
+test loop_missing_fails {
+    refused {tc_loop [case bench_without_nodes]} "no TC loop"
+}
+
+test loop_of_static_bench {
+    set loop [tc_loop [read_file [file join $root benches bg_ua static.sp]]]
+    expect {[string match "*foreach t 27 34*" $loop]} "no temperature loop"
+    expect {[string match {*echo "tc_ppm = $&tc_ppm"*} $loop]} "no tc_ppm line"
+    expect {![string match "*at each temperature on its own*" $loop]} "the loop runs into the line sweep"
+}
+
 test missing_log_fails {
     refused {read_file [file join $cases no_such_log.txt]} "there is no"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -7,34 +7,7 @@ set cases [file join $root tests cases vref_check]
 set scratch [file join $root build vref_check_tests]
 set sizing [file join $cases sizing.txt]
 
-set passed 0
-set failed 0
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel #0 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc refused {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        error "accepted"
-    }
-    if {![string match "*$words*" $message]} {
-        error "failed for another reason: $message"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # A run folder under build/vref_check_tests, each run a {BENCH POINT CASE}
 proc layout {name runs} {
@@ -234,5 +207,4 @@ test command_exits_2_on_missing_folder {
     expect {[lindex [dict get $options -errorcode] 2] == 2} "exit [lindex [dict get $options -errorcode] 2]: $printed"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

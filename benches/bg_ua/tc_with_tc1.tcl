@@ -5,7 +5,7 @@
 #   tclsh benches/bg_ua/tc_with_tc1.tcl HEADER NETLIST DIR
 # It swaps every kit unit of the netlist for unit_tc (design/bg_ua/sizing/
 # cells.spice), whose head and body carry the kit's tc1 and tc2, and runs the
-# static bench's TC loop on it.
+# static bench's own TC loop on it.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set kit_unit sky130_fd_pr__res_xhigh_po_1p41
@@ -51,6 +51,16 @@ proc live_nodes {text} {
     return [string range $text $begin [expr {$end + [string length "* end of live nodes"] - 1}]]
 }
 
+# the static bench's TC loop, unchanged, so both benches judge life alike
+proc tc_loop {text} {
+    set begin [string first "* box TC from 27 C outward" $text]
+    set end [string first "* at each temperature on its own" $text]
+    if {$begin < 0 || $end < $begin} {
+        error "tc1: the static bench holds no TC loop"
+    }
+    return [string trimright [string range $text $begin [expr {$end - 1}]]]
+}
+
 # tc_ppm from the log, or an error that names what went wrong
 proc read_tc {text} {
     set values [regexp -all -inline -line {^tc_ppm = (\S+)$} $text]
@@ -70,7 +80,7 @@ proc read_tc {text} {
     return $value
 }
 
-proc deck {header netlist cells nodes} {
+proc deck {header netlist cells nodes loop} {
     return "* bg_ua box TC with tc1 and tc2 on every resistor unit
 .include $header
 .include $cells
@@ -87,38 +97,7 @@ $nodes
 
 .control
 set num_threads=1
-set high = 0
-set low = 10
-set sum = 0
-set count = 0
-set dead = 0
-foreach t 27 34 41 48 55 62 69 76 83 90 97 104 111 118 125 20.3 13.6 6.9 0.2 -6.5 -13.2 -19.9 -26.6 -33.3 -40
-  alterparam tn = \$t
-  reset
-  set temp = \$t
-  op
-  let idd = -i(vdd) - i(vib1) - i(vib2) - i(vib3) - i(vib4) - i(vib5)
-  if (v(vref) < 0.3) | (idd < 1e-6) | (abs(v(xdut.VA) - v(xdut.VB)) > 5e-3)
-    echo \"static: the core is dead at \$t C, so the TC is not printed\"
-    set dead = 1
-  else
-    let point = v(vref)
-    if point > \$high
-      set high = \"\$&point\"
-    end
-    if point < \$low
-      set low = \"\$&point\"
-    end
-    let sum = \$sum + point
-    set sum = \"\$&sum\"
-    let count = \$count + 1
-    set count = \"\$&count\"
-  end
-end
-if \$dead = 0
-  let tc_ppm = 1e6 * (\$high - \$low) / (\$sum / \$count * 165)
-  echo \"tc_ppm = \$&tc_ppm\"
-end
+$loop
 .endc
 .end
 "
@@ -128,11 +107,13 @@ proc main {header netlist folder} {
     global root kit_unit
     lassign [swap_units [read_file $netlist] $kit_unit] swapped count
     write_file [file join $folder tc1_cells.spice] $swapped
-    set nodes [live_nodes [read_file [file join $root benches bg_ua static.sp]]]
+    set static [read_file [file join $root benches bg_ua static.sp]]
+    set nodes [live_nodes $static]
+    set loop [tc_loop $static]
     read_file $header
     set cells [file join $root design bg_ua sizing cells.spice]
     read_file $cells
-    write_file [file join $folder tc1.sp] [deck $header [file join $folder tc1_cells.spice] $cells $nodes]
+    write_file [file join $folder tc1.sp] [deck $header [file join $folder tc1_cells.spice] $cells $nodes $loop]
     set log [file join $folder tc1.txt]
     if {[catch {exec ngspice -b [file join $folder tc1.sp] >& $log}]} {
         error "tc1: ngspice failed, see $log"

@@ -49,7 +49,7 @@ The start-up charges C1 through the diode MD at power-on, and its mirror MM turn
 
 ## Benches
 
-The benches are hand-written ngspice decks that signoff runs with its own models, temperature and netlist. Each loads VREF with 2 pF and holds every bias output at 0.9 V through its own ammeter.
+The benches are ngspice decks that signoff runs with its own models, temperature and netlist. Each is written by hand except for its block of live node values, which benches/bg_ua/live_nodes.tcl writes between two marker lines. Each loads VREF with 2 pF and holds every bias output at 0.9 V through its own ammeter.
 
 | Bench | Deck | Analyses | Figures |
 | --- | --- | --- | --- |
