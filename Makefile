@@ -8,7 +8,7 @@ LIBRARY := coign.tcl $(wildcard coign/*.tcl)
 
 CASES := q q_bare q24 q_small guard_q guard_q24_ntap r r_bg r_blocks r_bare guard_r r_wide r_short n4 mp3 ota_in pair_ab pair_lvt bias bias_unit500 sink mp_lvt guard_q_ota_in c1p c_wl
 # tclsh tests of the studies and the bench readers, run after the Magic tests
-STUDY_TESTS := tests/res_segment_study.tcl tests/mos_mismatch_study.tcl tests/static_guard.tcl tests/hand_sizing.tcl tests/tc_with_tc1.tcl tests/vref_check.tcl
+STUDY_TESTS := tests/res_segment_study.tcl tests/mos_mismatch_study.tcl tests/static_guard.tcl tests/hand_sizing.tcl tests/tc_with_tc1.tcl tests/vref_check.tcl tests/life_check.tcl tests/loop.tcl tests/startup_guard.tcl tests/startup_offset.tcl tests/startup_mc.tcl
 
 CASE_FILES := $(foreach case,$(CASES),build/cases/$(case).mag)
 

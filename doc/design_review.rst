@@ -211,7 +211,9 @@ Each concerns a part that is still to be built, so its rule goes into the descri
        The static bench showed the state on the first sizing of the schematic, with no mismatch at all: at tt the core had a third DC solution with VA near 0.45 V at -20 °C (VREF 0.27 V, 1.42 µA in all) and near 0.31 V at 125 °C, where the amplifier's own offset (VA 0.37 mV above VB in the live state at 27 °C on that sizing) meets the small current difference of Q1 and Q2.
        An op at -20 °C from the 27 °C node values lands there, and so does a dc temperature sweep under the kit's compatibility mode, so the static bench now starts each temperature from that temperature's and corner's own live node values, and the mismatch bench goes through the start-up.
        In that state the start-up's MK still holds MS off.
-     - open: the startup bench now shows the case on the schematic without any forced offset: after a 1 ms ramp the start-up lets go while the core carries a few tens of nA, at every corner and temperature, and at -40 °C at ss and sf the fast ramps do not settle either (doc/bg_ua.md). The release rule is not built yet, and the offset is not yet forced in the bench (``bg_ua:spec:startup``).
+     - fixed on the schematic: the start-up lets go only above a floor of 0.82 to 0.92 of the final core current, and the startup bench prints the core current's error at the release (-12.4 to +15.6 % over the corners and temperatures in `signoff run signoff/bg_ua.toml`).
+       `tclsh benches/bg_ua/startup_offset.tcl` forces three sigma of the input-referred offset (1.670 mV) in both signs at ss and -40 °C and at tt and 27 °C, and every run settles (doc/bg_ua.md).
+       open: the extracted run (``bg_ua:spec:startup``), and one sample of 40 with mismatch at tt and -40 °C that latches after its release (case A13, ``tests:startup_mc_tt_m40``).
    * - 9.2
      - The box-TC search tunes R1 on resistors that ngspice keeps flat, but on silicon tc1 makes the PTAT current 1.32 times the simulated value at 125 °C and 0.86 times at -40 °C.
        VEB then moves by +9.5 mV and -3.1 mV, VREF by +5.0 mV and -1.6 mV through R2/R1 = 17/32, and the 6.7 mV tilt on 0.67 V over 165 °C is about 60 ppm/°C.
@@ -323,3 +325,170 @@ The rows below are what that review found by reading, with what was done.
      - The test refuse_ring_over_another_cell.
        The repeated relabel has no test yet, because it needs two cells whose names and ports collide.
      - fixed
+
+Review of the start-up and layout plan
+--------------------------------------
+
+The first schematic missed the startup row, and the start-up and layout sections of the plan were rewritten before the redesign.
+A review of that rewrite found the five cases below by reading and by small ngspice probes of the first schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - S1
+     - At tt and 125 °C on the 10 µs ramp, the pair's weak-inversion gm is 0.59 of its -40 °C value and the loop's unity gain falls near 6 kHz (τ about 25 µs), so a release 43 % below the final current takes 95 to 104 µs to settle within 1 %.
+     - Serious
+     - The start-up hands over within 20 % of the final core current, the startup bench prints that error, and the loop bench covers 125 °C.
+     - The startup bench's release_error_pct (row startup_release, at most 20 % either way) and settle_us at every corner and temperature, and the loop bench's pm_deg (row phase_margin).
+     - fixed on the schematic: `signoff run signoff/bg_ua.toml` gave release errors of -12.4 to +15.6 %, settle_us of 29.2 to 86.5 µs and phase margins of 63.1 to 68.0° (unity gain 8.5 to 12.8 kHz) over the five corners at -40, 27 and 125 °C (doc/bg_ua.md).
+       open: the rows after extraction (``bg_ua:spec:startup_release``, ``bg_ua:spec:phase_margin``).
+   * - S2
+     - After start at any corner, a sense copy that stays on draws current, which the requirement does not allow.
+     - Serious
+     - The start-up draws no current after start, and the startup bench prints the start-up's own supply current.
+     - The startup bench's startup_idle_na, from the devices of bg_ua_start that VDD feeds (stretch row startup_idle, at most 30 nA).
+     - fixed on the schematic: the sense copy, the comparator's tail and the kick are switched off by C1's node, and the same run gave 0.002 to 22.5 nA, the most at fs and 125 °C, where it is the subthreshold current of the inverter's LVT PMOS.
+       The row is a stretch row, because the locked open list names one row (startup_release) for the release error and this current.
+   * - S3
+     - On the extracted bg_ua, ext2spice names the use Xamp XXamp, so xdut.xamp.vbn does not exist and ngspice drops a nodeset on it with a warning only.
+       Under a layout fault only top-cell labels survive.
+     - Serious
+     - Use names chosen to come out as the schematic's, every net that a bench names labelled in the top cell, and every bench fails on the missing-node warning.
+     - A bench test on a deck that names a missing node, and the life checks in the extracted run.
+     - open: comes with ``open:block:bg_ua_layout``.
+       The startup bench now also reads device currents by their schematic names (one finger of MP3, the kick, the start-up's supply devices), which extraction renumbers.
+   * - S4
+     - At -40 °C an op can settle where the PNPs barely conduct, about 0.17 µA a branch through R1 alone, VREF near 0.40 V and 1.75 µA in all, which passes the old bounds (VREF over 0.3 V, supply current over 1 µA).
+     - Serious
+     - Every bench's life check refuses VREF under 0.55 V.
+     - tests/life_check.tcl runs each bench's life-check lines against cases 1 mV either side of the floor, 5.1 and 4.9 mV of offset, and 0.99 and 1.01 µA.
+     - fixed
+   * - S5
+     - At ss and -40 °C, 50 µs at 0 V does not empty C1, because nothing with its gate on a rail conducts without a supply, so C1 starts the second ramp partly charged.
+     - Serious
+     - The plan no longer claims that C1 empties.
+       The bench prints C1's voltage at the second ramp, and the start-up works from it.
+     - The startup bench's c1_start_v and the second ramp's settle_us at every corner and temperature.
+     - fixed on the schematic: C1 starts the second ramp at 0.14 to 0.34 V and the second ramp settles in 43.8 to 86.5 µs (the same run).
+       Shorter off times leave C1 higher, which the next review found (case A1).
+
+Review of the changed amplifier and start-up
+--------------------------------------------
+
+The redesign changed the amplifier (pair body on VDD, RX and its switch, no compensation capacitor, a 1.5 times tail, smaller sinks and loads) and replaced the start-up with a floor comparator and a window capacitor.
+A fresh review, given only the request and the changed plan, found the cases below by reading and hand estimates, without simulation.
+The status column says what was then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - A1
+     - A short supply interruption at ss or sf and -40 °C leaves C1's node about a diode above the dead rail, gate coupling lifts it further on the next ramp, and near 0.9 V the comparator's tail is off while SR holds the kick off, so the core stays dead.
+     - Serious
+     - Re-arm C1 while the core is off, or keep the comparator working with C1 partly charged.
+     - A power-cycle run with off times of 1 to 50 µs and dips to 0.5 and 1.0 V, at the worst corners and both temperature ends.
+     - open: not fixed.
+       Scratch runs of the first fast ramp followed by 1 µs of fall, an off time and a second 10 µs ramp (ten kick fingers, runs not kept) left the core dead after 2 µs off at sf and ff and -40 °C, and after 2, 5 and 20 µs off at ss and 125 °C, with C1 at 0.42 to 0.69 V at the second ramp. After 50 µs off it started everywhere.
+       A pfet_01v8_lvt of 1 by 0.5 µm from C1's node to VSS with its gate on VDD empties C1 when the supply falls and started every one of those cases, but at ff and 125 °C it leaks 7.9 nA after start, which holds C1's node at 1.64 V and lets the inverter draw 83 nA, so it was not taken.
+   * - A2
+     - The floor sits at 0.82 to 0.92 of the final current, and the comparator's offset (about 2 mV against a 226 mV signal) and the supply can push it to the final value, where the kick never lets go and holds C1 low.
+     - Serious
+     - Keep the floor well under the final value and check the trip point with mismatch.
+     - The 40-sample start-up run at tt and -40 °C, which includes the comparator's mismatch.
+     - `tclsh benches/bg_ua/startup_mc.tcl -samples 40 -corner tt -temp -40` (the startup bench at -40 °C with the kit's mismatch, seed N for sample N) started 39 of 40 samples on each fast ramp, in 43.8 to 63.6 µs, with release errors of -2.9 to +14.6 %, so the comparator's mismatch did not move the floor past the final current in those samples.
+       Sample 8 did not start: its kick let go only at +85 % and the loop then held a second state with VG below VSS (case A13).
+       Sample 17 did not settle within 300 µs after the 1 ms ramp, which was not looked into.
+       The trip point at 1.62 and 1.98 V was not run.
+       open: ``tests:startup_mc_tt_m40``.
+   * - A3
+     - At 1.62 V and -40 °C the tail has about 20 mV of headroom, so line regulation is at risk at ss and sf.
+     - Lesser
+     - None yet.
+     - The static bench's line sweep from 1.62 V at every corner and temperature.
+     - The same run gave line regulation of 0.025 to 0.130 mV/V against the 3 mV/V limit, so no corner lost the amplifier at 1.62 V.
+       No op printed the tail's saturation margin.
+   * - A4
+     - The kick's subthreshold leakage into VG at ff and 125 °C (0.4 to 1.5 nA) shifts VREF by 0.5 to 1.5 mV at the hot end only.
+     - Lesser
+     - An nfet_01v8 kick, or a kick stacked with a device gated by cn.
+     - The static bench's tc row at ff, whose runs include the kick.
+     - The same run gave 23.1 ppm/°C at ff (18.2 to 35.0 over the corners), so the leakage shows in no row.
+       An op at fs and 125 °C gave VA 0.229 mV above VB with the kick and 0.285 mV without it, so the kick's leakage does not set that offset (a probe that is not kept).
+       The kick's drain current was not printed.
+   * - A5
+     - The settling margin (75 µs against 100 µs in the plan's scratch runs) is thin, and a 1 µs step does not resolve the comparator's nodes.
+     - Lesser
+     - The bench keeps its step at 1 µs, because a 5 µs step read a dead state as settled.
+     - The startup bench, and the same bench after extraction.
+     - The same run gave 86.5 µs at worst (ss, 125 °C, second ramp).
+       A run with a finer step was not made.
+       open: the extracted run (``bg_ua:spec:startup``).
+   * - A6
+     - With C1 open in DC, a dead core with VG at VDD and a stuck-kick state are both valid ops, and DC and AC benches could print figures from either.
+     - Lesser
+     - Every DC and AC bench refuses a state that is not live (supply current, VREF floor, VA against VB) and starts from nodesets on every node, C1's included.
+     - tests/life_check.tcl.
+     - The life check refuses the dead state.
+       A stuck-kick state has VREF near 0.9 of its final value, which the life check does not refuse, and no bench looks for it.
+   * - A7
+     - The smaller sinks and loads and the moderate-inversion pair bring VREF's 3 sigma to 0.36 to 0.43 % by hand, and the undegenerated tail mirror's 6 % sigma can cut the folding current to 0.1 of the branch current at +3 sigma.
+     - Lesser
+     - None for the spread, which the budget and the mismatch bench cover.
+     - The hand sizing's spread budget and the mismatch bench.
+     - The budget gives 0.404 % and the 40 samples of the same run 0.439 % sigma, under the 0.5 % limit.
+       The tail mirror's effect on the folding current was not simulated.
+   * - A8
+     - The RX switch injects about 3 fC when the window closes, about 1 mV (0.15 %) at VREF for a few µs.
+     - Lesser
+     - None needed.
+     - The startup bench's settling.
+     - Not measured on its own.
+   * - A9
+     - RX adds 86 nV/√Hz at the input, more than the pair, and about 50 µV rms at VREF.
+     - Lesser
+     - None; the noise row is a stretch row that was already missed.
+     - The noise bench.
+     - The same run gave 112.9 to 206.9 µV rms against 111.8 to 195.3 µV on the first schematic.
+       ngspice gives the kit's res_xhigh_po no thermal noise, so RX's share is not in those figures.
+   * - A10
+     - The inverter's crossover and the comparator's tail draw up to about 1 µA while C1 charges, and all currents scale with 1/R at the low resistor corner.
+     - Lesser
+     - None for the peaks, which no row judges.
+     - The supply_current row, and supply_current_tc1 at the low resistor corner.
+     - The same run gave 3.215 to 3.238 µA at typical resistors.
+       open: the low resistor corner and tc1 (``bg_ua:spec:supply_current_tc1``).
+   * - A11
+     - The loop bench measures with RX in, at 1.8 V only, and not with the switch closed or the regulated option.
+     - Lesser
+     - None yet.
+     - Loop runs with the switch closed and at 1.62 V.
+     - Not run.
+       open: the regulated option (``open:block:regulated``).
+   * - A12
+     - The kick MS has several fingers, and a drain-open fault on one finger leaves most of the kick, so the fault would not show.
+     - Lesser
+     - The startup_drain_open patch moves the drains of all eight fingers.
+     - The startup_drain_open fault of signoff/bg_ua.toml.
+     - fixed: the same run passed the fault, whose copy does not settle within 100 µs at ss and -40 °C while the healthy schematic settles there in 49.4 and 51.9 µs.
+   * - A13
+     - Found by the 40-sample run of case A2, not by the review.
+       At tt and -40 °C, sample 8 (seed 8) releases with the core current 85 % high. VA and VB rise to 0.80 and 1.0 V, the tail is left with about 0.2 V, the sinks, biased from a copy of VG, outgrow the pair's current and pull the folding nodes and VG below VSS, and the loop holds that state with VREF at 1.24 V for the rest of the run.
+     - Serious
+     - Not fixed. A clamp that keeps VG above the level where the core current is about 1.5 times its final value, or sink bias that does not grow with the core current, would remove the second state.
+     - The 40-sample start-up run.
+     - open: ``tests:startup_mc_tt_m40``.
+       The same deck started under ngspice's default behaviour and latched under the kit's compatibility mode (ngbehavior=hsa), which signoff uses, so the state sits near the edge of its basin.

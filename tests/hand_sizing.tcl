@@ -52,11 +52,12 @@ test tc_current_factor_by_hand {
     expect {[hand_sizing::tc_current_factor 27] == 1.0} "not 1 at 27 C"
 }
 
-# 3.31 uA, flat to 125 C, then times 1/(1 - 2.47e-3 x 98) = 1.31937
+# 0.93 + 0.62 + 0.52 + 0 + 0.10 + 1.04 = 3.21 uA, flat to 125 C, then
+# times 1/(1 - 2.47e-3 x 98) = 1.31937, so 4.2352 uA
 test supply_at_125_by_hand {
     set total [lindex [hand_sizing::supply_rows 1.0] end]
-    expect {abs([lindex $total 1] - 3.31) < 1e-9} "27 C total [lindex $total 1]"
-    expect {abs([lindex $total 3] - 4.3671) < 0.0005} "125 C total [lindex $total 3]"
+    expect {abs([lindex $total 1] - 3.21) < 1e-9} "27 C total [lindex $total 1]"
+    expect {abs([lindex $total 3] - 4.2352) < 0.0005} "125 C total [lindex $total 3]"
 }
 
 # {0.7 0.701 0.6995}: 1.5 mV over a mean of 0.7001667 V and 165 C
@@ -174,10 +175,31 @@ test size_off_grid_fails {
     refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes mp_stack 1]} "past the kit's 20.2 um bins"
 }
 
-set sizing_keys {n_pnp res_w res_l r0_units r1_units r2_units rs_units rn_units rc_units rl_units mp_w mp_l mp_stack
-    pair_w pair_l pair_stack pair_fingers tail_w tail_l tail_stack tail_fingers load_w load_l load_stack
-    load_fingers sink_w sink_l sink_stack casc_w casc_l casc_stack casc_fingers bias_w bias_l bias_stack
-    cc_w cc_l cc_fingers start_w start_l start_stack}
+test gate_just_past_longest_fails {
+    hand_sizing::check_sizes [dict replace $hand_sizing::sizes load_l 20.2]
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes load_l 20.205]} "past the kit's 20.2 um bins"
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes tail_l 20.205]} "past the kit's 20.2 um bins"
+}
+
+# The tap must leave R1a's top string at least one unit.
+test r1_tap_below_r1 {
+    hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_units 29 r1_tap_units 28]
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_units 29 r1_tap_units 29]} "not fewer than the 29 units"
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_units 29 r1_tap_units 30]} "not fewer than the 29 units"
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_units 4]} "not fewer than the 4 units"
+}
+
+test r1_tap_missing_or_garbled_fails {
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_tap_units {}]} "not a positive number"
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_tap_units four]} "not a positive number"
+    refused {hand_sizing::check_sizes [dict replace $hand_sizing::sizes r1_tap_units 0]} "not a positive number"
+    refused {hand_sizing::check_sizes [dict remove $hand_sizing::sizes r1_tap_units]} "r1_tap_units"
+}
+
+set sizing_keys {n_pnp res_w res_l r0_units r1_units r1_tap_units r2_units rs_units rn_units rc_units rl_units
+    rx_units rx_parallel floor_units mp_w mp_l mp_stack pair_w pair_l pair_stack pair_fingers
+    tail_w tail_l tail_stack tail_fingers tail_diode_fingers load_w load_l load_stack load_fingers
+    sink_w sink_l sink_stack casc_w casc_l casc_stack casc_fingers bias_w bias_l bias_stack}
 
 # A generated sizing file: the generator's line, then one set line a key.
 proc check_sizing_file {path} {
@@ -204,6 +226,53 @@ test sizing_file_keys {
 
 test committed_sizing_file {
     check_sizing_file $hand_sizing::sizing_file
+}
+
+proc parts_from {name sizes} {
+    global scratch
+    set path [file join $scratch $name.tcl]
+    hand_sizing::write_sizing $path $sizes
+    exec tclsh [file join $::root design bg_ua parts.tcl] $path [file join $scratch $name.spice]
+}
+
+test parts_refuse_bad_sizing {
+    set sizes [dict replace $hand_sizing::sizes r1_units 29 r2_units 16]
+    refused {parts_from tap_all [dict replace $sizes r1_tap_units 29]} "bg_r1_top needs at least one unit"
+    refused {parts_from no_floor [dict remove $sizes floor_units]} "floor_units"
+    refused {parts_from no_parallel [dict replace $sizes rx_parallel 0]} "bg_rx needs at least one unit"
+}
+
+# Each new string against R0 (4 units) in ngspice at tt, 27 C, with about
+# 0.1 V a unit across each so that the units' voltage coefficient stays
+# small: RX is 3 + 1/4 units, R1a's top 25, its tap 4, the floor 16. One
+# unit more or less, or three units in parallel instead of four, moves a
+# ratio by 2.5 % or more.
+test parts_strings_against_r0 {
+    global scratch
+    set sizes [dict replace $hand_sizing::sizes r1_units 29 r2_units 16]
+    parts_from strings $sizes
+    set folder [file join $scratch strings]
+    file mkdir $folder
+    set expected {r0 4 rx 3.25 r1_top 25 r1_tap 4 rfloor 16}
+    set lines [list "* parts strings against R0" ".lib [hand_sizing::pdk_library] tt" \
+        ".include [file join $scratch strings.spice]" ".temp 27"]
+    foreach {name units} $expected {
+        lappend lines "V$name top_$name 0 [expr {0.1 * $units}]" "X$name top_$name 0 0 bg_$name"
+    }
+    lappend lines .control "set num_threads=1" op "echo pass strings"
+    foreach {name units} $expected {
+        lappend lines "print i(v$name)"
+    }
+    lappend lines .endc .end
+    hand_sizing::write_file [file join $folder strings.sp] [join $lines \n]\n
+    set status [catch {exec ngspice -b [file join $folder strings.sp] 2>@1} log]
+    expect {$status == 0} "ngspice: $log"
+    set values [hand_sizing::parse_values $log strings.sp]
+    set r0 [expr {0.4 / [hand_sizing::value $values strings i(vr0) strings.sp]}]
+    foreach {name units} $expected {
+        set ratio [expr {0.1 * $units / [hand_sizing::value $values strings i(v$name) strings.sp] / $r0}]
+        expect {abs($ratio * 4 / $units - 1) < 0.005} "$name is [format %.4f [expr {4 * $ratio}]] units, not $units"
+    }
 }
 
 # ngspice

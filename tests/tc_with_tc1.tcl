@@ -53,7 +53,7 @@ test nodes_block_missing_fails {
 
 test nodes_block_of_static_bench {
     set block [live_nodes [read_file [file join $root benches bg_ua static.sp]]]
-    expect {[regexp -all -line {^\.nodeset } $block] == 30} "nodesets [regexp -all -line {^\.nodeset } $block]"
+    expect {[regexp -all -line {^\.nodeset } $block] == 36} "nodesets [regexp -all -line {^\.nodeset } $block]"
 }
 
 test loop_missing_fails {

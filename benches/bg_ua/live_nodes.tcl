@@ -22,11 +22,12 @@ set nodes {
     vref xdut.VG xdut.VA xdut.VB xdut.VE2 xdut.xcore.s1 xdut.xcore.s2 xdut.xcore.s3
     xdut.xamp.sa xdut.xamp.sc xdut.xamp.vbn xdut.xamp.vcn xdut.xamp.nc xdut.xamp.nb
     xdut.xamp.vpt xdut.xamp.nt xdut.xamp.tail xdut.xamp.f1 xdut.xamp.f2 xdut.xamp.n1
-    xdut.xamp.n2 xdut.xamp.x1 xdut.xamp.l1 xdut.xamp.l2 xdut.xbias.sb xdut.xbias.ref
-    xdut.xstart.k xdut.xstart.sk xdut.xstart.ms xdut.xstart.c1
+    xdut.xamp.n2 xdut.xamp.x1 xdut.xamp.l1 xdut.xamp.l2 xdut.xamp.gA xdut.VAT
+    xdut.xbias.sb xdut.xbias.ref xdut.xstart.c xdut.cn xdut.xstart.ks
+    xdut.xstart.sk xdut.xstart.vc xdut.xstart.st xdut.xstart.da xdut.xstart.db
 }
 # nodes that sit a fixed drop below the supply, written from vdd
-set from_supply {VG s1 s2 s3 sa sc vpt tail x1 l1 l2 sb sk c1}
+set from_supply {VG s1 s2 s3 sa sc vpt tail x1 l1 l2 sb c}
 set vdd 1.8
 
 proc read_file {path} {

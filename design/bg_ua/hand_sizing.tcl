@@ -28,11 +28,15 @@ namespace eval hand_sizing {
         res_l 92.65
         r0_units 4
         r1_units {}
+        r1_tap_units 4
         r2_units {}
         rs_units 7
         rn_units 5
         rc_units 9
         rl_units 10
+        rx_units 3
+        rx_parallel 4
+        floor_units 16
         mp_w 39.99
         mp_l 40
         mp_stack 2
@@ -40,17 +44,18 @@ namespace eval hand_sizing {
         pair_l 50
         pair_stack 5
         pair_fingers 4
-        tail_w 10
-        tail_l 20
+        tail_w 3
+        tail_l 2
         tail_stack 1
-        tail_fingers 2
-        load_w 10
-        load_l 40
-        load_stack 2
+        tail_fingers 3
+        tail_diode_fingers 2
+        load_w 5
+        load_l 10
+        load_stack 1
         load_fingers 2
-        sink_w 20
-        sink_l 80
-        sink_stack 4
+        sink_w 10
+        sink_l 20
+        sink_stack 2
         casc_w 5
         casc_l 10
         casc_stack 1
@@ -58,12 +63,6 @@ namespace eval hand_sizing {
         bias_w 20
         bias_l 25
         bias_stack 2
-        cc_w 20
-        cc_l 14
-        cc_fingers 4
-        start_w 1
-        start_l 4
-        start_stack 1
     }
     # mp_w is a multiple of 0.03 um, so that the half-width fingers of bg_mp
     # and the sixth-width fingers of bg_mp_third both land on the 5 nm grid.
@@ -71,7 +70,9 @@ namespace eval hand_sizing {
     variable half_width_keys {mp_w sink_w bias_w}
     variable sixth_width_keys {mp_w}
     variable longest_gate 20.2
-    variable stacked {mp pair tail load sink casc bias start}
+    variable stacked {mp pair tail load sink casc bias}
+    # filled in by the search
+    variable searched_keys {r1_units r2_units}
 
     # res_xhigh_po at tt, lengths in um, as in doc/res_segment.md
     variable sheet 2000.0
@@ -126,23 +127,27 @@ namespace eval hand_sizing {
     variable nfet sky130_fd_pr__nfet_01v8
     variable kit_coefficients {res 4.64 lvt 10.89 nfet 3.356}
 
-    # In the amplifier the sinks copy the core branch current and the tail
-    # copies a sink, so each pair side and each load carries half of it.
+    # In the amplifier the sinks copy the core branch current. The tail's
+    # device ratio to its diode would give 1.5 times it, but the short tail
+    # sits at a lower VSD than its diode, and the live op at tt, 27 C gives
+    # 1.25 times. So each pair side carries 0.625 and each load the 0.375
+    # that is left in its sink.
     variable sink_share 1.0
-    variable pair_share 0.5
-    variable load_share 0.5
+    variable pair_share 0.625
+    variable load_share 0.375
 
     # spread of VREF, sigma in % of VREF
     variable spread_target 0.40
     variable spread_limit 0.50
 
-    # supply current at tt, 27 C, in uA: the schematic's branches, each a
-    # whole or a third of the core branch current of 0.31 uA
+    # supply current at tt, 27 C, in uA: the schematic's branches in steps
+    # of the core branch current of 0.31 uA (tail and loads 2.0 of it, the
+    # bias copies 1.67)
     variable supply_budget {
         {core branches A, B and VREF} 0.93
         {amplifier tail and cascode loads} 0.62
         {amplifier bias copies (sinks, cascodes, tail diode)} 0.52
-        {start-up sense copy} 0.10
+        {start-up after start (leakage only)} 0.00
         {bias reference} 0.10
         {bias outputs, sunk from the load} 1.04
     }
@@ -631,9 +636,13 @@ proc hand_sizing::check_sizes {sizes} {
     variable longest_gate
     variable stacked
     variable kit_width
+    variable searched_keys
     foreach {key value} $sizes {
-        if {$value ne "" && (![number $value] || $value <= 0)} {
-            error "$key is $value, not a positive number"
+        if {$value eq "" && $key in $searched_keys} {
+            continue
+        }
+        if {![number $value] || $value <= 0} {
+            error "$key is \"$value\", not a positive number"
         }
     }
     if {[dict get $sizes res_w] != $kit_width} {
@@ -652,8 +661,13 @@ proc hand_sizing::check_sizes {sizes} {
         }
         on_grid ${device}_l $gate
     }
-    if {[dict get $sizes cc_l] > $longest_gate} {
-        error "cc_l is [dict get $sizes cc_l] um, past the kit's $longest_gate um bins"
+
+    # R1a is drawn as a top string and a tap, so the tap must leave the top
+    # at least one unit. Before the search there is no R1 to check against.
+    set r1 [dict get $sizes r1_units]
+    set tap [dict get $sizes r1_tap_units]
+    if {$r1 ne "" && $tap >= $r1} {
+        error "r1_tap_units is $tap, not fewer than the $r1 units of R1"
     }
 }
 
@@ -1003,6 +1017,7 @@ proc hand_sizing::sample_groups {branch ptat} {
     variable nfet
     variable pair_share
     variable sink_share
+    variable load_share
     dict with sizes {
         set groups [list \
             res [list kind res current $ptat] \
@@ -1012,6 +1027,8 @@ proc hand_sizing::sample_groups {branch ptat} {
                 current [expr {$branch * $pair_share / $pair_fingers}]] \
             sink [list kind nfet model $nfet w [expr {$sink_w / 2.0}] gate [expr {$sink_l / double($sink_stack)}] gates $sink_stack \
                 current [expr {$branch * $sink_share / 2.0}]] \
+            load [list kind pfet model $lvt w $load_w gate [expr {$load_l / double($load_stack)}] gates $load_stack \
+                current [expr {$branch * $load_share / $load_fingers}]] \
             pnp [list kind pnp current $ptat]]
     }
     return $groups
@@ -1178,9 +1195,11 @@ proc hand_sizing::budget {mismatch weights unit} {
     set mp_coefficient [expr {[dict get $mismatch mp coefficient] * 1e-3}]
     set pair_coefficient [expr {[dict get $mismatch pair coefficient] * 1e-3}]
     set sink_coefficient [expr {[dict get $mismatch sink coefficient] * 1e-3}]
+    set load_coefficient [expr {[dict get $mismatch load coefficient] * 1e-3}]
     set mp_gm [dict get $mismatch mp gm_id]
     set pair_gm [dict get $mismatch pair gm_id]
     set sink_gm [dict get $mismatch sink gm_id]
+    set load_gm [dict get $mismatch load gm_id]
     set offset_weight [expr {abs([dict get $weight offset])}]
 
     set rows {}
@@ -1197,11 +1216,10 @@ proc hand_sizing::budget {mismatch weights unit} {
     set offset [expr {sqrt(2) * $sink * ($sink_share / $pair_share) / $pair_gm}]
     lappend rows [list "folding sinks, nfet, Rn $rn_units units" [format "%.0f um2, I*Rn %.3f V" $sink_area $drop] [expr {$offset_weight * 1e3 * $offset}]]
 
-    # The loads have the MP finger's current density, so they take its
-    # coefficient and gm/Id, and their Rl degenerates them as Rn does the sinks.
+    # cascode loads with their Rl
     set load_area [expr {$load_w * $load_fingers * $load_l}]
     set drop [expr {$branch * $load_share * $rl_units * $unit}]
-    set load [degenerated [expr {$mp_coefficient / sqrt($load_area)}] [expr {$resistor / sqrt($rl_units)}] $mp_gm $drop]
+    set load [degenerated [expr {$load_coefficient / sqrt($load_area)}] [expr {$resistor / sqrt($rl_units)}] $load_gm $drop]
     set offset [expr {sqrt(2) * $load * ($load_share / $pair_share) / $pair_gm}]
     lappend rows [list "cascode loads, lvt, Rl $rl_units units" [format "%.0f um2, I*Rl %.3f V" $load_area $drop] [expr {$offset_weight * 1e3 * $offset}]]
 
@@ -1344,6 +1362,7 @@ proc hand_sizing::main {arguments} {
         [expr {1e6 * [dict get $flat ptat27]}] [expr {100 * $deviation}]]
     dict set sizes r1_units $r1
     dict set sizes r2_units $r2
+    check_sizes $sizes
 
     set weights [weights $out $points $unit_ohm $r1 $r2]
     print_weights $weights

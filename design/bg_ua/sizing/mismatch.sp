@@ -1,4 +1,4 @@
-* mismatch: 40 samples each of the bg_ua resistor unit, an MP finger, an input pair finger, a sink finger and a PNP unit
+* mismatch: 40 samples each of the bg_ua resistor unit, an MP finger, an input pair finger, a sink finger, a load finger and a PNP unit
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27

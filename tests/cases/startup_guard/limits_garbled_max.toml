@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[spec]]
+name = "startup"
+figure = "startup.settle_us"
+max = 1OO

@@ -2,7 +2,7 @@
 
 coign is a Magic Tcl library of analog layout primitives for SKY130. Each generator paints one cell from nothing but the PDK's layers, writes it as NAME.mag and writes a matching SPICE subcircuit NAME.spice beside it, so that a layout can be driven from a script and checked against its own netlist. We prove the library with bg_ua, a microwatt current-mode bandgap reference with a five-output bias tree, built from coign primitives alone. Its specification is locked in signoff/bg_ua.limits.toml.
 
-This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static, mismatch, startup, noise and tc1 benches, judged against the specification on the schematic, where it meets every binding row except start-up. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
+This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static, mismatch, startup, noise, tc1 and loop benches, judged against the specification on the schematic, where it meets every binding row. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
 
 ## Set-up
 
@@ -40,7 +40,7 @@ This writes build/mine/q.mag and build/mine/q.spice, then guard_q, which places 
 | tests/faults/ | deliberate test-bug patches that signoff plants in a copy of the project |
 | benches/coign/ | testbenches of the case cells, and the resistor and MOS mismatch studies |
 | design/bg_ua/ | the bg_ua schematic (bg_ua.spice, hand-written), the hand-sizing script, the sizing it writes (sizing.tcl) and the parts generated from it (parts.spice) |
-| benches/bg_ua/ | the benches of bg_ua (static, mismatch, startup, noise, and tc_with_tc1.tcl for the TC with the resistors' tc1), the generator of their live-state nodesets (live_nodes.tcl), the reader of the static bench's log (static_guard.tcl) and the check of VREF against the hand formula (vref_check.tcl) |
+| benches/bg_ua/ | the benches of bg_ua (static, mismatch, startup, noise, tc_with_tc1.tcl for the TC with the resistors' tc1 and loop.tcl for the loop gain), the generator of their live-state nodesets (live_nodes.tcl), the guards that read the static and startup benches' logs for the planted faults (static_guard.tcl, startup_guard.tcl), the check of VREF against the hand formula (vref_check.tcl), and two start-up studies that CI does not run (startup_offset.tcl with a forced amplifier offset, startup_mc.tcl with mismatch samples) |
 | signoff/ | sign-off configurations, the locked specification and the open list |
 | doc/ | library description, the bg_ua design and its sizing, the studies, the CI budget and the design review |
 
@@ -55,4 +55,4 @@ Each PNP array case has a bench that drives the same current into every PNP unit
 
 Four planted faults show what DRC and LVS can't see. pnp_dummies_deleted and res_dummies_deleted make the arrays draw no dummies, guardring_side_removed leaves out one side of the ring, and mirror_not_mirrored draws a mirror without its mirrored right half. signoff applies each patch to a copy of the project, rebuilds the cases and runs `make rules`, which must fail on `dummies`, `ring` and `centroid`.
 
-bg_ua's static_dead_core fault cuts branch B of the core below VB. On that copy the static bench must refuse to print any figure at any temperature, which `tclsh benches/bg_ua/static_guard.tcl` reports as `refused at every temperature`. doc/bg_ua.md describes the schematic and its benches.
+bg_ua's static_dead_core fault cuts branch B of the core below VB. On that copy the static bench must refuse to print any figure at any temperature, which `tclsh benches/bg_ua/static_guard.tcl` reports as `refused at every temperature`. The startup_drain_open fault moves the drains of the start-up's kick off VG, and on that copy the startup bench must not settle within 100 µs at ss and -40 °C, which `tclsh benches/bg_ua/startup_guard.tcl` reports. doc/bg_ua.md describes the schematic and its benches.
