@@ -18,15 +18,17 @@ Each bench was run alone with `signoff sim signoff/bg_ua.toml BENCH --schematic 
 | startup | all five, side by side | 5 | 328 | 940 |
 | noise | tt, ss, ff, sf, fs, two at a time | 1 each | 2.4 to 2.7 each | 2.4 to 2.7 each (0.3 more in the kernel) |
 
+The rows above were taken on the first schematic. The startup bench of the current one runs with 1 µs steps (it used 4 µs) and prints more figures: `signoff sim signoff/bg_ua.toml startup --schematic`, all five corners side by side while other ngspice runs shared the machine, took 1,085 s of wall time and 3,714 s of CPU time.
+
 The static bench spends its time in 34 operating points a corner, each after a reset that reloads the models. A form of the mismatch bench that reached every sample through a 1 ms transient op took about 38 s a sample, so it was dropped for CI (doc/bg_ua.md).
 
 ## Whole runs
 
 | Part | Command | Wall (min) | CPU (min) |
 | --- | --- | --- | --- |
-| bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core fault, then `tclsh benches/bg_ua/vref_check.tcl` | 8.0 | 21.9 |
-| of which spec | static, startup, noise and tc1 at five corners, mismatch with 40 samples | 6.3 | |
-| of which faults | the static bench on a clean copy and on the faulted copy | 1.6 | |
-| CI from a fresh clone | `bash .ci/run` with CI=true and an empty HOME: installs, build, tests, both sign-offs and the VREF check | 11.0 | 26.1 |
+| bg_ua sign-off | `signoff run signoff/bg_ua.toml`, with its static_dead_core and startup_drain_open faults | 30.9 | 84.2 |
+| of which spec | static, startup, noise, tc1 and loop at five corners, mismatch with 40 samples | 28.1 | |
+| of which faults | the static bench on a clean and a faulted copy, and the startup bench at ss and -40 °C on each | 2.7 | |
+| CI from a fresh clone | `bash .ci/run` with CI=true and an empty HOME: installs, build, tests, both sign-offs and the VREF check | 26.1 | 89.2 |
 
-`signoff run` reports the seconds of each check, and the whole run's wall and CPU time came from `time`. The startup bench takes most of the spec check, about 5.5 minutes of wall time with the five corners side by side. The static_dead_core fault builds two copies of the project and runs the guard's static bench at tt on each.
+`signoff run` reports the seconds of each check, and the whole run's wall and CPU time came from `time`. Both runs shared the 8-core machine with other ngspice runs of about 3 to 5 cores, so their wall times are high. In the CI run the bg_ua spec check took 1,157 s and its faults 205 s. The startup bench takes most of the spec check, with its five corners side by side. The static_dead_core fault builds two copies of the project and runs the guard's static bench at tt on each, and startup_drain_open does the same with the startup bench cut to ss and -40 °C. The figures of the first schematic were 8.0 minutes for the bg_ua sign-off and 11.0 minutes for CI.
