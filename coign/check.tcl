@@ -1,11 +1,15 @@
 # Sign-off of one cell: signoff's drc and lvs, then the layout rule check
 
-package require json
-
 namespace eval coign {
     proc check {name args} {
         variable out
         set command coign::check
+
+        # json is loaded here, not when coign is sourced, so that the
+        # generators run on a machine without tcllib
+        if {[catch {package require json} message]} {
+            error "$command: can't load the json package of tcllib, which reads signoff's report: $message"
+        }
         set options [parse_options $command $args {-folder} {}]
         check_name $command $name
         set folder [file normalize [dict get [dict merge [list -folder $out] $options] -folder]]

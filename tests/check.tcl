@@ -386,3 +386,22 @@ test check_q_fails_with_ring_side_removed {
 test check_q_fails_with_request_ring_side_removed {
     ring_side_removed request_side_removed {q ota_in} {coign::guardring -around {q ota_in} -type ptap} guard_q_ota_in
 }
+
+# tcllib missing: coign loads, and only coign::check fails, naming json
+test coign_loads_without_json {
+    global env check_inputs
+    set env(COIGN_FOLDER) [lone_folder]
+    try {
+        set status [catch {
+            exec magic -dnull -noconsole \
+                -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+                [file join $check_inputs without_json.tcl] </dev/null 2>@1
+        } output]
+    } finally {
+        unset env(COIGN_FOLDER)
+    }
+    expect {$status == 0} "the Magic run failed: $output"
+    expect {[regexp -line {^json refused: } $output]} "json was not out of reach: $output"
+    expect {[regexp -line {^loaded$} $output]} "coign.tcl did not load without json: $output"
+    expect {[regexp -line {^check exited 1: coign::check: .*json} $output]} "coign::check did not fail on json: $output"
+}

@@ -150,7 +150,7 @@ proc run_guard {name prefix block state} {
 }
 
 # blocks of each deck
-set decks {static {static_tc static_line} startup startup mismatch mismatch noise noise}
+set decks {static {static_tc static_line} startup startup mismatch mismatch noise noise psrr_tran psrr_tran}
 set guards [dict create]
 foreach {deck names} $decks {
     test ${deck}_blocks {

@@ -4,24 +4,62 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches bg_ua vref_check.tcl]
 set cases [file join $root tests cases vref_check]
+# report.json of `signoff run signoff/bg_ua.toml` (signoff 1.6c), copied unchanged
+set signoff_report [file join $root tests fixtures vref_check report.json]
 set scratch [file join $root build vref_check_tests]
 set sizing [file join $cases sizing.txt]
 
 source [file join $root tests harness.tcl]
 
-# A run folder under build/vref_check_tests, each run a {BENCH POINT CASE}
-proc layout {name runs} {
+# A run folder under build/vref_check_tests, each run a {BENCH POINT CASE}.
+# Without REPORT, its report.json lists the static corners laid out and
+# samples 1 to the highest one laid out.
+proc layout {name runs {report ""}} {
     global cases scratch
     set folder [file join $scratch $name]
     file delete -force $folder
     file mkdir $folder
+    set corners {}
+    set samples 0
     foreach run $runs {
         lassign $run bench point case
         set place [file join $folder spec $bench $point]
         file mkdir $place
         file copy [file join $cases $case.txt] [file join $place run.log]
+        if {$bench eq "static"} {
+            lappend corners $point
+        } elseif {$bench eq "mismatch" && [regexp {_(\d+)$} $point -> sample] && $sample > $samples} {
+            set samples $sample
+        }
+    }
+
+    if {$report ne ""} {
+        file copy $report [file join $folder report.json]
+    } else {
+        set items [list [format {{"name": "corners", "status": "pass", "text": "%s"}} [join $corners {, }]]]
+        if {$samples > 0} {
+            lappend items [format {{"name": "vref_spread/schematic", "status": "pass", "text": "0.0044 (at most 0.005) at tt, sigma/mean of %d samples"}} $samples]
+        }
+        set channel [open [file join $folder report.json] w]
+        puts $channel "{\"checks\": {\"spec\": {\"items\": \[[join $items {, }]\]}}}"
+        close $channel
     }
     return $folder
+}
+
+# The runs of the fixture report, all at the one case, less those in LEFT_OUT
+proc full_runs {static_case sample_case {left_out {}}} {
+    set runs {}
+    foreach corner {tt ss ff sf fs} {
+        lappend runs [list static $corner $static_case]
+    }
+    for {set sample 1} {$sample <= 40} {incr sample} {
+        lappend runs [list mismatch tt_sample_$sample $sample_case]
+    }
+    return [lmap run $runs {
+        if {[join [lrange $run 0 1] /] in $left_out} continue
+        set run
+    }]
 }
 
 # run_check with the test counts and the program's bound
@@ -81,13 +119,13 @@ test static_log_of_tt {
 # the bound
 
 test just_inside_passes {
-    lassign [check [layout inside {{static tt inside}}]] code lines
+    lassign [check [layout inside {{static tt inside} {mismatch tt_sample_1 sample_small}}]] code lines
     expect {$code == 0} "code $code: $lines"
     expect {[string match "worst +1.490 % at spec/static/tt, 125 C, within the bound of 1.500 %" [lindex $lines end]]} "last line: [lindex $lines end]"
 }
 
 test just_past_fails {
-    lassign [check [layout past {{static tt past}}]] code lines
+    lassign [check [layout past {{static tt past} {mismatch tt_sample_1 sample_small}}]] code lines
     expect {$code == 1} "code $code: $lines"
     expect {[string match "worst -1.510 % at spec/static/tt, -40 C, over the bound of 1.500 %" [lindex $lines end]]} "last line: [lindex $lines end]"
 }
@@ -113,14 +151,14 @@ test worst_at_last_point {
 }
 
 test worst_in_first_log {
-    set folder [layout first_log {{mismatch tt_sample_1 sample_large} {mismatch tt_sample_2 sample_small}}]
+    set folder [layout first_log {{static tt static_tt} {mismatch tt_sample_1 sample_large} {mismatch tt_sample_2 sample_small}}]
     lassign [check $folder] code lines
     expect {$code == 0} "code $code: $lines"
     expect {[string match "worst -0.900 % at spec/mismatch/tt_sample_1, sample 1,*" [lindex $lines end]]} "last line: [lindex $lines end]"
 }
 
 test worst_in_second_log {
-    set folder [layout second_log {{mismatch tt_sample_1 sample_small} {mismatch tt_sample_2 sample_large}}]
+    set folder [layout second_log {{static tt static_tt} {mismatch tt_sample_1 sample_small} {mismatch tt_sample_2 sample_large}}]
     lassign [check $folder] code lines
     expect {$code == 0} "code $code: $lines"
     expect {[string match "worst -0.900 % at spec/mismatch/tt_sample_2, sample 2,*" [lindex $lines end]]} "last line: [lindex $lines end]"
@@ -129,7 +167,7 @@ test worst_in_second_log {
 # refusals and other benches
 
 test refused_point_reported {
-    set folder [layout refused {{static tt refused_hot} {mismatch tt_sample_3 mismatch_dead}}]
+    set folder [layout refused {{static tt refused_hot} {mismatch tt_sample_1 sample_small} {mismatch tt_sample_2 sample_small} {mismatch tt_sample_3 mismatch_dead}}]
     lassign [check $folder] code lines
     expect {$code == 0} "code $code: $lines"
     expect {"spec/static/tt: 2 points, worst -0.300 % at -40 C, refused at 125 C" in $lines} "lines: $lines"
@@ -143,16 +181,107 @@ test every_point_refused_fails {
 }
 
 test startup_log_skipped {
-    set folder [layout startup {{static tt inside} {startup tt startup}}]
+    set folder [layout startup {{static tt inside} {mismatch tt_sample_1 sample_small} {startup tt startup}}]
     lassign [check $folder] code lines
     expect {$code == 0} "code $code: $lines"
-    expect {[string match "spec/startup/tt: skipped*" [lindex $lines 1]]} "lines: $lines"
+    expect {[lsearch -glob $lines "spec/startup/tt: skipped*"] >= 0} "lines: $lines"
 }
 
 test startup_log_alone_fails {
-    lassign [check [layout startup_alone {{startup tt startup}}]] code lines
+    global signoff_report
+    lassign [check [layout startup_alone {{startup tt startup}} $signoff_report]] code lines
     expect {$code == 2} "code $code: $lines"
-    expect {[string match "*no static or mismatch log*" $lines]} "lines: $lines"
+    expect {[string match "*45 of the 45 runs that report.json lists have no run.log*" $lines]} "lines: $lines"
+}
+
+# runs that report.json lists
+
+test report_lists_every_run {
+    set runs [expected_runs [file dirname $signoff_report]]
+    expect {[llength $runs] == 45} "[llength $runs] runs"
+    expect {[lrange $runs 0 5] eq {spec/static/tt spec/static/ss spec/static/ff spec/static/sf spec/static/fs spec/mismatch/tt_sample_1}} "runs [lrange $runs 0 5]"
+    expect {[lindex $runs end] eq "spec/mismatch/tt_sample_40"} "last run [lindex $runs end]"
+}
+
+test every_run_present_passes {
+    lassign [check [layout every_run [full_runs static_tt sample_small] $signoff_report]] code lines
+    expect {$code == 0} "code $code: $lines"
+    expect {[lindex $lines 1] eq "45 static and mismatch runs listed in report.json, all present"} "lines: $lines"
+    expect {[string match "worst +0.400 % at spec/mismatch/tt_sample_1,*" [lindex $lines end]]} "last line: [lindex $lines end]"
+}
+
+test one_static_corner_missing_fails {
+    set folder [layout no_fs [full_runs static_tt sample_small {static/fs}] $signoff_report]
+    lassign [check $folder] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*1 of the 45 runs that report.json lists have no run.log: spec/static/fs" [lindex $lines end]]} "lines: $lines"
+}
+
+test last_sample_missing_fails {
+    set folder [layout no_sample_40 [full_runs static_tt sample_small {mismatch/tt_sample_40}] $signoff_report]
+    lassign [check $folder] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*1 of the 45 runs*: spec/mismatch/tt_sample_40" [lindex $lines end]]} "lines: $lines"
+}
+
+test unlisted_sample_fails {
+    set runs [linsert [full_runs static_tt sample_small] end {mismatch tt_sample_41 sample_small}]
+    lassign [check [layout sample_41 $runs $signoff_report]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*report.json lists no run spec/mismatch/tt_sample_41" [lindex $lines end]]} "lines: $lines"
+}
+
+# One mismatch log and nothing else, a folder that passed at +0.400 % while
+# the check did not know which runs to expect
+test one_log_without_report_fails {
+    lassign [check [file join $cases one_log]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*there is no */one_log/report.json" [lindex $lines end]]} "lines: $lines"
+}
+
+test one_log_with_report_fails {
+    set folder [file join $scratch one_log]
+    file delete -force $folder
+    file copy [file join $cases one_log] $folder
+    file copy $signoff_report [file join $folder report.json]
+    lassign [check $folder] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*44 of the 45 runs that report.json lists have no run.log: spec/static/tt, *, spec/mismatch/tt_sample_2, *, spec/mismatch/tt_sample_40" [lindex $lines end]]} "lines: $lines"
+    expect {![string match "*tt_sample_1,*" [lindex $lines end]]} "sample 1 named missing: $lines"
+}
+
+test garbled_report_fails {
+    set runs [full_runs static_tt sample_small]
+    lassign [check [layout report_garbled $runs [file join $cases report_garbled.json]]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*can't read */report.json as JSON*" [lindex $lines end]]} "lines: $lines"
+}
+
+test report_without_corners_fails {
+    set runs [full_runs static_tt sample_small]
+    lassign [check [layout report_no_corners $runs [file join $cases report_no_corners.json]]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*0 corners items where one was due*" $lines]} "lines: $lines"
+}
+
+test report_without_sample_count_fails {
+    set runs [full_runs static_tt sample_small]
+    lassign [check [layout report_no_samples $runs [file join $cases report_no_samples.json]]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*no sample count of the vref_spread row*" $lines]} "lines: $lines"
+}
+
+test report_with_two_sample_counts_fails {
+    set runs [full_runs static_tt sample_small]
+    lassign [check [layout report_two_counts $runs [file join $cases report_two_counts.json]]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*different samples*" $lines]} "lines: $lines"
+}
+
+test report_of_layout_without_static_fails {
+    lassign [check [layout no_static {{mismatch tt_sample_1 sample_small}}]] code lines
+    expect {$code == 2} "code $code: $lines"
+    expect {[string match "*the corners item reads ''*" $lines]} "lines: $lines"
 }
 
 # logs and folders that can't be read
@@ -165,7 +294,7 @@ test missing_folder_fails {
 }
 
 test empty_folder_fails {
-    lassign [check [layout empty {}]] code lines
+    lassign [check [layout empty {} $signoff_report]] code lines
     expect {$code == 2} "code $code: $lines"
     expect {[string match "*no run.log under*" $lines]} "lines: $lines"
 }
@@ -195,8 +324,9 @@ test mismatch_log_without_outcome_fails {
 }
 
 test garbled_log_in_folder_fails {
-    lassign [check [layout garbled {{static tt garbled}}]] code lines
+    lassign [check [layout garbled {{static tt garbled} {mismatch tt_sample_1 sample_small}}]] code lines
     expect {$code == 2} "code $code: $lines"
+    expect {[string match "*vbe_v is not a number*" $lines]} "lines: $lines"
 }
 
 test command_exits_2_on_missing_folder {

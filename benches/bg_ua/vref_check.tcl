@@ -3,8 +3,9 @@
 #
 #   tclsh benches/bg_ua/vref_check.tcl ?RUN_FOLDER?
 #
-# RUN_FOLDER is a signoff run folder (default build/signoff/bg_ua). Exits 0
-# within the bound, 1 over it, 2 when the check can't run.
+# RUN_FOLDER is the folder of a `signoff run` (default build/signoff/bg_ua).
+# Exits 0 within the bound, 1 over it, 2 when the check can't run or a run
+# that the folder's report.json lists has no log.
 
 # Bound on |VREF - hand| / hand. Mismatch is the largest source we know: the
 # amplifier's random offset, the MP2 to MP3 mirror error and the errors of R0,
@@ -16,6 +17,7 @@ set vref_bound 0.015
 
 set static_temperatures {27 125 -40}
 set checked_benches {static mismatch}
+set mismatch_row vref_spread
 
 proc read_text {path} {
     if {![file isfile $path]} {
@@ -49,6 +51,66 @@ proc hand_vref {counts vbe dvbe} {
     dict with counts {
         return [expr {double($r2) / $r0 * $dvbe + double($r2) / $r1 * $vbe}]
     }
+}
+
+# Runs that signoff made: the static bench at every corner and the mismatch
+# bench at every sample of its row. We take them from the run's own
+# report.json, not from the configuration, because signoff empties the folder
+# and writes the report in the same run as the logs, while the configuration
+# can change after the run.
+proc expected_runs {folder} {
+    global mismatch_row
+    package require json
+    set path [file join $folder report.json]
+    set text [read_text $path]
+    if {[catch {json::json2dict $text} report]} {
+        error "can't read $path as JSON: $report"
+    }
+    if {[catch {dict get $report checks spec items} items]} {
+        error "$path has no items of the spec check"
+    }
+
+    # corners and the mismatch row's samples
+    set corner_lists {}
+    set sample_sets {}
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item text} text]} {
+            error "$path: a spec item without a name or a text: $item"
+        }
+        if {$name eq "corners"} {
+            if {![regexp {^\w+(, \w+)*$} $text]} {
+                error "$path: the corners item reads '$text'"
+            }
+            lappend corner_lists [split [string map {", " ,} $text] ,]
+        } elseif {$name eq $mismatch_row || [string match $mismatch_row/* $name]} {
+            if {[regexp { at (\w+), [^,]* of (\d+) samples$} $text -> corner count]} {
+                lappend sample_sets [list $corner $count]
+            }
+        }
+    }
+    if {[llength $corner_lists] != 1} {
+        error "$path has [llength $corner_lists] corners items where one was due"
+    }
+    set corners [lindex $corner_lists 0]
+    if {[llength [lsort -unique $corners]] != [llength $corners]} {
+        error "$path names a corner twice: [join $corners {, }]"
+    }
+    if {[llength $sample_sets] == 0} {
+        error "$path gives no sample count of the $mismatch_row row"
+    }
+    if {[llength [lsort -unique $sample_sets]] > 1} {
+        error "$path gives the $mismatch_row row different samples: [join $sample_sets {, }]"
+    }
+    lassign [lindex $sample_sets 0] sample_corner count
+    if {$count < 1} {
+        error "$path gives the $mismatch_row row $count samples"
+    }
+
+    set runs [lmap corner $corners {file join spec static $corner}]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend runs [file join spec mismatch ${sample_corner}_sample_$sample]
+    }
+    return $runs
 }
 
 # Outcomes of one log in print order, each a triple or "refused"
@@ -156,14 +218,40 @@ proc run_errors {bench folder outcomes counts} {
 }
 
 # Every run of the checked benches under a run folder
-proc check_folder {folder counts} {
+proc check_folder {folder counts expected} {
     global checked_benches
-    if {![file isdirectory $folder]} {
-        error "there is no run folder $folder"
-    }
     set logs [glob -nocomplain -directory $folder spec/*/*/run.log]
     if {[llength $logs] == 0} {
         error "no run.log under $folder/spec"
+    }
+
+    # every expected run and no other
+    set present {}
+    foreach log $logs {
+        set run [file dirname $log]
+        set bench [file tail [file dirname $run]]
+        if {$bench in $checked_benches} {
+            lappend present [file join spec $bench [file tail $run]]
+        }
+    }
+    set missing {}
+    foreach run $expected {
+        if {$run ni $present} {
+            lappend missing $run
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "[llength $missing] of the [llength $expected] runs that report.json lists have no run.log:\
+            [join $missing {, }]"
+    }
+    set unlisted {}
+    foreach run [lsort -dictionary $present] {
+        if {$run ni $expected} {
+            lappend unlisted $run
+        }
+    }
+    if {[llength $unlisted] > 0} {
+        error "report.json lists no run [join $unlisted {, }]"
     }
 
     # static ahead of mismatch, samples in numeric order
@@ -188,10 +276,7 @@ proc check_folder {folder counts} {
         lappend runs [dict merge [dict create run $name bench $bench] \
             [run_errors $bench [file tail $run] $outcomes $counts]]
     }
-    if {[llength $runs] == 0} {
-        error "no static or mismatch log under $folder/spec"
-    }
-    return [dict create counts $counts runs $runs skipped $skipped]
+    return [dict create counts $counts runs $runs skipped $skipped expected [llength $expected]]
 }
 
 proc percent {error} {
@@ -203,6 +288,7 @@ proc verdict {result bound} {
     dict with result counts {
         set lines [list "hand VREF = $r2/$r0 dvbe_v + $r2/$r1 vbe_v"]
     }
+    lappend lines "[dict get $result expected] static and mismatch runs listed in report.json, all present"
     foreach name [dict get $result skipped] {
         lappend lines "$name: skipped, only static and mismatch logs print vbe_v and dvbe_v"
     }
@@ -232,7 +318,10 @@ proc verdict {result bound} {
 
 # Exit code and report lines for one run folder
 proc run_check {folder sizing bound} {
-    if {[catch {verdict [check_folder $folder [drawn_counts $sizing]] $bound} outcome]} {
+    if {![file isdirectory $folder]} {
+        return [list 2 [list "vref check: there is no run folder $folder"]]
+    }
+    if {[catch {verdict [check_folder $folder [drawn_counts $sizing] [expected_runs $folder]] $bound} outcome]} {
         return [list 2 [list "vref check: $outcome"]]
     }
     return $outcome

@@ -13,7 +13,7 @@ make        # builds every case cell and the bg_ua netlist from source into buil
 make test   # runs coign's own tests, then signoff on every configuration
 ```
 
-The project needs these tools on PATH: `signoff`, Magic, Netgen, ngspice and tclsh, with the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages the build uses and calls `make test`. The sign-off is the machine's `signoff` command. Its last line decides, and only SIGNOFF PASS is signed off.
+The project needs these tools on PATH: `signoff`, Magic, Netgen, ngspice and tclsh, with the sky130A PDK under `$PDK_ROOT`. It also needs tcllib (the Debian package tcllib), whose json package reads signoff's report.json in `coign::check` and benches/bg_ua/vref_check.tcl. The generators load without it. `.ci/run` installs the Debian packages the build uses and calls `make test`. The sign-off is the machine's `signoff` command. Its last line decides, and only SIGNOFF PASS is signed off.
 
 ## Using the library
 

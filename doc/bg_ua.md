@@ -148,6 +148,36 @@ We checked the unity-gain frequency by hand at tt and 27 °C, with ngspice runs 
 
 The static and mismatch benches also print vbe_v (V(VA), the VEB of Q1) and dvbe_v (V(VA) − V(Q2's emitter)) next to each vref_v, for a check of VREF against the hand formula. No row judges them.
 
+The psrr figure is an ac gain at 1 kHz, so we checked it at tt and 27 °C with a transient. benches/bg_ua/psrr_tran.sp is a study deck that no configuration runs. It starts from the static bench's nodesets at 27 °C, prints the ac figure of that operating point as psrr_ac_db, then puts 10 mV of 1 kHz ripple on VDD for 15 ms in 1 µs steps and fits a constant, a slope and the 1 kHz sine and cosine to VREF and to VDD over the last 10 periods. It prints psrr_tran_db, and nothing when the core is dead at the operating point, when the ripple moves the mean of VREF by more than 1 mV or VA and VB more than 5 mV apart, or when VDD carries no ripple. The deck needs signoff's header and netlist in front of it, here those of the static bench's tt run folder:
+
+```
+mkdir -p build/psrr_tran && cd build/psrr_tran
+cp ../signoff/bg_ua/spec/static/tt/cells.spice .
+{ sed -n '1,/^\.include cells.spice$/p' ../signoff/bg_ua/spec/static/tt/run.sp; tail -n +2 ../../benches/bg_ua/psrr_tran.sp; } > run.sp
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > .spiceinit
+SPICE_USERINIT_DIR=$PWD ngspice -b run.sp
+```
+
+On the run folder of the run above it printed psrr_tran_db = 69.33 dB (3.414 µV of ripple on VREF) against psrr_ac_db = 69.30 dB, which is the static bench's psrr_db at tt and 27 °C, in 145 s on one core. In scratch runs (not kept), the reading of single periods of a 40 ms transient settled within 0.02 dB of its end value from the third period on, and an earlier form of the deck, read over periods 21 to 40, gave 69.322 dB both with ngspice's default reltol and with reltol = 1e-6. On a stand-in for bg_ua with a known gain (VREF from a behavioural source behind a 1 kHz RC, plus a decaying drift), the deck read 72.377 dB against 72.381 dB.
+
+The 1 kHz figure is 23 dB worse than the gain at 0.1 Hz because the loop gain falls by 40 dB in between. An ac sweep of VDD to VREF from 0.1 Hz to 100 kHz at tt and 27 °C (a scratch deck on the same header, netlist and nodesets, `ac dec 20 0.1 100k`, not kept) gave the figures below. Beside them are the loop gain |T| of the loop bench at tt and 27 °C in the run above (its sweep starts at 1 Hz), the open-loop feed-through D explained below, and D/|1 + T|.
+
+| Frequency | VDD to VREF (dB) | Loop gain (dB) | D (dB) | D/\|1 + T\| (dB) |
+| --- | --- | --- | --- | --- |
+| 0.1 Hz | −92.5 | 60.6 at 1 Hz | | |
+| 10 Hz | −92.5 | 57.7 | | |
+| 100 Hz | −88.7 | 40.6 | −48.7 | −89.4 |
+| 1 kHz | −69.3 | 20.7 | −48.2 | −68.9 |
+| 10 kHz | −42.2 | 0.3 | −45.4 | −46.4 |
+
+To hold the core current as VDD rises, VG must rise 1.4 mV per V more than VDD, against the output conductance of the mirror (VG − VDD is −57.0 dB in the sweep at 0.1 Hz). Every mV by which VG misses that moves each mirror current through its source resistors by 0.707 nA and VREF by 1.55 mV. With the loop opened at the pair's gates (both held at their operating values through 1 MΩ and 1 kF in a scratch copy of the netlist), VG follows VDD only through the gate capacitance of the mirror and its copies, and falls 1.1 mV per V short at 1 kHz. It then misses by 2.5 mV per V, and VREF moves by 3.9 mV per V, which is D. D stays within 3 dB from 100 Hz to 10 kHz, and the loop divides it by |1 + T|, which lands within 0.7 dB of the sweep at 100 Hz and 1 kHz. Above the loop's dominant pole near 10 Hz, |T| falls by 20 dB a decade, and so the sweep rises by 20 dB a decade above about 100 Hz. At 10 kHz the estimate is 4 dB low. The pole at VB and the pair's injection (below) act there too, and we did not separate them.
+
+Below about 40 Hz that part falls under a floor of −92.5 dB, which is set by what the loop does not correct. With 0 V ammeters in the drains of MP1 to MP3 (scratch copy), the sweep at 0.1 Hz moved MP1's current by 1.38e-5 and MP3's by 3.48e-5 of itself per volt of VDD, and VREF by 3.48e-5 of itself. The loop holds MP1 and MP2 but does not see MP3, so the 2.10e-5 by which MP3 rises more than MP1, a difference in their output conductance, reaches VREF in full. The core current's own 1.38e-5 is the amplifier's offset moving with VDD, mostly through the pair's body. Driving the pair's well alone moves VREF by −89.6 dB at 0.1 Hz, and driving every other connection to VDD moves it by −100.6 dB in opposite phase. The 0.1 Hz gain is 0.0237 mV/V, against a line_mv_per_v of 0.0262 mV/V from the static bench's ops at tt and 27 °C in the run above.
+
+The pair's gate-to-well capacitance carries VDD into VA and VB as an error at the amplifier's input, which the loop does not divide. RX balances it. With RX shorted the sweep gives −22.3 dB at 1 kHz, and with RX in place the pair's well driven alone gives −99.0 dB at 1 kHz and −51.0 dB at 10 kHz (scratch copies of the netlist).
+
+The bias_mismatch rows divide each output's current per unit by the mean unit current of the tree, so the errors of MPB and of the reference unit MBR, which every output shares, cancel, and only the output's own units are left. With σu the current sigma of one unit and r_k units in output k, the ratio has a sigma of σu √(1/r_k − 1/10), because the ten units of the mean include the output's own: 0.949 σu for outputs 1 and 2, 0.632 σu for 3 and 4 and 0.387 σu for output 5. A unit (two fingers of W10 with two L12.5 gates, 500 µm²) runs at gm/Id = 22.4 V⁻¹ at 0.1 µA, so the kit's coefficient for nfet_01v8 of 3.356 mV·µm (bg_ua hand sizing, Mismatch coefficients) gives σVT = 0.150 mV and σu = 0.336 %. Forty units in one run at tt with the kit's mismatch, their gates on a diode unit fed with 0.1 µA and their drains at 0.9 V, also gave 0.336 % (a scratch deck on the mismatch bench's header, seed 1). By hand, output 1 should spread by 0.319 % and output 5 by 0.130 %, against 0.209 % and 0.106 % in the run above. Output 5 is 18 % low, about 1.6 times the scatter of a 40-sample sigma (11 %). Output 1 is 34 % low, about three times that scatter, while output 2, built the same way, is 12 % low (0.282 %), and the spread of bias_ratio1 − bias_ratio2 in the same samples gives σu = 0.270 %. The bias tree alone, with an ideal 0.1 µA into MBR in place of MPB, gave 0.317 % for output 1 and 0.150 % for output 5 over seeds 1 to 40 (scratch runs, not kept). The structure therefore gives the hand figure, and output 1's low figure in the run is most likely draw scatter. We did not run the whole circuit with more samples to settle it.
+
 ## Start-up under offset and mismatch
 
 signoff runs the startup bench without mismatch, so two drivers outside CI run the same bench, cut to one temperature, on a copy of build/bg_ua/bg_ua.spice with the model header and ngspice settings that signoff writes. The fast ramps start from the transient's own operating point at 0 V of supply, with C1 empty, and only the live op that sets the target uses the bench's nodesets.
@@ -222,7 +252,7 @@ benches/bg_ua/vref_check.tcl puts the vbe_v and dvbe_v of every live point of th
 tclsh benches/bg_ua/vref_check.tcl ?RUN_FOLDER?
 ```
 
-It prints the worst relative error (VREF − hand) / hand of each run and the worst of all, and exits 1 when that is over 1.5 % in magnitude. A point where the bench refused is reported and left out. A missing folder, a log that can't be read, a figure that is not a number, a cut-off triple, or a static log without an outcome at each of its three temperatures makes it exit 2. Logs of other benches (startup) are skipped, because they print no vbe_v. tests/vref_check.tcl holds its cases.
+It prints the worst relative error (VREF − hand) / hand of each run and the worst of all, and exits 1 when that is over 1.5 % in magnitude. A point where the bench refused is reported and left out. It also knows which runs to expect, and exits 2 when one of them has no log: the static bench at every corner that the corners item of the run's report.json names, and samples 1 to 40 of the mismatch bench, the count that report.json gives for the vref_spread row. The report is read rather than signoff/bg_ua.limits.toml because signoff writes it in the same run as the logs, so it can't disagree with them, while the configuration can change after the run. A static or mismatch log that the report does not list, and a report.json that is missing or can't be read, make it exit 2 as well, so a folder of `signoff sim`, which has no report, is refused. So do a missing folder, a log that can't be read, a figure that is not a number, a cut-off triple, or a static log without an outcome at each of its three temperatures. Logs of other benches (startup) are skipped, because they print no vbe_v. tests/vref_check.tcl holds its cases.
 
 The formula reads VEB at VA, while R0 and R1b sit at VB, so an amplifier offset enters both of its terms. MP1, R1a and the VEB of the PNPs only move VA and Q2's emitter, which the check reads, so they drop out. The error of a mismatch sample then has the following sigma, from the coefficients and the budget of doc/hand_sizing.md. The offset is the root sum of squares of the pair, sink and load rows, each divided by the offset weight of 0.721 % per mV, and the sigma of one MP device is the MP row over the root sum of squares of its three weights.
 
