@@ -404,6 +404,7 @@ The status column says what was then run.
      - open: not fixed.
        Scratch runs of the first fast ramp followed by 1 µs of fall, an off time and a second 10 µs ramp (ten kick fingers, runs not kept) left the core dead after 2 µs off at sf and ff and -40 °C, and after 2, 5 and 20 µs off at ss and 125 °C, with C1 at 0.42 to 0.69 V at the second ramp. After 50 µs off it started everywhere.
        A pfet_01v8_lvt of 1 by 0.5 µm from C1's node to VSS with its gate on VDD empties C1 when the supply falls and started every one of those cases, but at ff and 125 °C it leaks 7.9 nA after start, which holds C1's node at 1.64 V and lets the inverter draw 83 nA, so it was not taken.
+       A second scratch study found the cause in SW and SR, both gated by C1's node: near 0.9 V the tail is off and SR holds the kick down. A second small inverter on cn that drives SW's gate (SR left on c) restarted all 120 cases (off times of 1 to 50 µs and dips to 0.5 and 1.0 V, at five corners and all three temperatures) within 87 µs, added under 0.01 nA of idle current and kept the standard ramps within 68 µs, on the ten-finger kick and on five points of the eight-finger one. It doubled the time of the 1 ms ramp's simulation at 27 °C, a dip to 0.75 V at sf and -40 °C still took 123 µs, and it was not run with mismatch or through the benches, so it is not in the schematic yet.
    * - A2
      - The floor sits at 0.82 to 0.92 of the final current, and the comparator's offset (about 2 mV against a 226 mV signal) and the supply can push it to the final value, where the kick never lets go and holds C1 low.
      - Serious

@@ -201,7 +201,7 @@ Not run: the forced offset at ff, sf and fs or at 125 °C, and mismatch at any o
 
 ## Open points
 
-- A supply interruption shorter than the bench's 50 µs leaves C1 higher than a full off time does, and at some corners the core then stays dead (design review case A1). In scratch runs (not kept) the core stayed dead after 2 µs off at sf and ff and -40 °C and after 2, 5 and 20 µs off at ss and 125 °C, and a discharge device that fixed those cases leaked too much after start to be taken.
+- A supply interruption shorter than the bench's 50 µs leaves C1 higher than a full off time does, and at some corners the core then stays dead (design review case A1). In scratch runs (not kept) the core stayed dead after 2 µs off at sf and ff and -40 °C and after 2, 5 and 20 µs off at ss and 125 °C, and a discharge device that fixed those cases leaked too much after start to be taken. Driving SW's gate from a second inverter on cn instead of from c restarted every such case in a later scratch study, and is the candidate fix (design review case A1).
 - The release error, the idle current and the static bench's nodesets read inner nodes and device currents by their schematic names, which the extracted layout will not carry (design review case S3).
 - A state in which the kick never lets go would sit near 0.9 of the final VREF and pass every bench's life check. No run has found it, and no bench looks for it (design review case A6).
 - The loop bench runs at 1.8 V with RX in circuit only (design review case A11).
