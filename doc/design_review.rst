@@ -326,10 +326,10 @@ The rows below are what that review found by reading, with what was done.
        The repeated relabel has no test yet, because it needs two cells whose names and ports collide.
      - fixed
 
-Review of the start-up and layout plan
---------------------------------------
+Review of the start-up and layout architecture
+----------------------------------------------
 
-The first schematic missed the startup row, and the start-up and layout sections of the plan were rewritten before the redesign.
+The first schematic missed the startup row, and the start-up and layout sections of the architecture were rewritten before the redesign.
 A review of that rewrite found the five cases below by reading and by small ngspice probes of the first schematic.
 
 .. list-table::
@@ -373,7 +373,7 @@ A review of that rewrite found the five cases below by reading and by small ngsp
    * - S5
      - At ss and -40 °C, 50 µs at 0 V does not empty C1, because nothing with its gate on a rail conducts without a supply, so C1 starts the second ramp partly charged.
      - Serious
-     - The plan no longer claims that C1 empties.
+     - The architecture no longer claims that C1 empties.
        The bench prints C1's voltage at the second ramp, and the start-up works from it.
      - The startup bench's c1_start_v and the second ramp's settle_us at every corner and temperature.
      - fixed on the schematic: C1 starts the second ramp at 0.14 to 0.34 V and the second ramp settles in 43.8 to 86.5 µs (the same run).
@@ -383,7 +383,7 @@ Review of the changed amplifier and start-up
 --------------------------------------------
 
 The redesign changed the amplifier (pair body on VDD, RX and its switch, no compensation capacitor, a 1.5 times tail, smaller sinks and loads) and replaced the start-up with a floor comparator and a window capacitor.
-A fresh review, given only the request and the changed plan, found the cases below by reading and hand estimates, without simulation.
+A fresh review, given only the request and the changed architecture, found the cases below by reading and hand estimates, without simulation.
 The status column says what was then run.
 
 .. list-table::
@@ -431,7 +431,7 @@ The status column says what was then run.
        An op at fs and 125 °C gave VA 0.229 mV above VB with the kick and 0.285 mV without it, so the kick's leakage does not set that offset (a probe that is not kept).
        The kick's drain current was not printed.
    * - A5
-     - The settling margin (75 µs against 100 µs in the plan's scratch runs) is thin, and a 1 µs step does not resolve the comparator's nodes.
+     - The settling margin (75 µs against the 100 µs limit in the scratch runs of the redesign) is thin, and a 1 µs step does not resolve the comparator's nodes.
      - Lesser
      - The bench keeps its step at 1 µs, because a 5 µs step read a dead state as settled.
      - The startup bench, and the same bench after extraction.

@@ -233,16 +233,23 @@ test unlisted_sample_fails {
 
 # One mismatch log and nothing else, a folder that passed at +0.400 % while
 # the check did not know which runs to expect
+proc one_log {} {
+    global cases scratch
+    set folder [file join $scratch one_log]
+    file delete -force $folder
+    file mkdir [file join $folder spec mismatch tt_sample_1]
+    file copy [file join $cases sample_small.txt] [file join $folder spec mismatch tt_sample_1 run.log]
+    return $folder
+}
+
 test one_log_without_report_fails {
-    lassign [check [file join $cases one_log]] code lines
+    lassign [check [one_log]] code lines
     expect {$code == 2} "code $code: $lines"
     expect {[string match "*there is no */one_log/report.json" [lindex $lines end]]} "lines: $lines"
 }
 
 test one_log_with_report_fails {
-    set folder [file join $scratch one_log]
-    file delete -force $folder
-    file copy [file join $cases one_log] $folder
+    set folder [one_log]
     file copy $signoff_report [file join $folder report.json]
     lassign [check $folder] code lines
     expect {$code == 2} "code $code: $lines"
