@@ -2,7 +2,7 @@
 
 coign is a Magic Tcl library of analog layout primitives for SKY130. Each generator paints one cell from nothing but the PDK's layers, writes it as NAME.mag and writes a matching SPICE subcircuit NAME.spice beside it, so that a layout can be driven from a script and checked against its own netlist. We prove the library with bg_ua, a microwatt current-mode bandgap reference with a five-output bias tree, built from coign primitives alone. Its specification is locked in signoff/bg_ua.limits.toml.
 
-This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static, mismatch, startup, noise, tc1 and loop benches, judged against the specification on the schematic, where it meets every binding row. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
+This release holds the library: the PNP array (`coign::pnp_array`), the guard ring (`coign::guardring`), the res_xhigh_po array (`coign::res_array`), the MOS device, pair and mirror (`coign::device`, `coign::pair`, `coign::mirror`) and the MIM capacitor (`coign::cap`), each signed off through its case cells, and `coign::check`, which signs off one cell from a script with signoff's DRC and LVS and coign's own layout rule check. bg_ua exists as a sized schematic with its static, mismatch, startup, noise, tc1 and loop benches, judged against the specification on the schematic, where it meets every binding row but the start-up row, which fails after a supply dip or a short interruption. Its layout and what is not built yet stand on the open list, signoff/pending, which `make test` prints.
 
 ## Set-up
 

@@ -4,7 +4,7 @@ bg_ua is a current-mode bandgap reference (the Banba arrangement) with a five-ou
 
 VREF = R2 (ΔVBE / R0 + VEB / R1), with ΔVBE = VT ln 24.
 
-The schematic exists, and signoff judges it against the specification: it meets every binding row, the start-up row included. Its layout is not drawn yet, so bg_ua is not signed off, and every binding row of signoff/bg_ua.toml stays open on signoff/pending with the schematic's figure beside it.
+The schematic exists, and signoff judges it against the specification: it meets every binding row but the start-up row, which fails after a supply dip or a short interruption (Open points). Its layout is not drawn yet, so bg_ua is not signed off, and every binding row of signoff/bg_ua.toml stays open on signoff/pending with the schematic's figure beside it.
 
 ## Ports
 
@@ -54,7 +54,7 @@ The amplifier folds the LVT input pair onto degenerated NMOS sinks, with NMOS ca
 
 The pair's body sits on VDD. With the body on the tail, the pair's source-gate voltage has to be built up after the PNPs turn on, and the charge that takes (about 9 pC) flows into VA and VB, whose impedances differ (about 165 kΩ and 610 kΩ at 27 °C). The loop reads the difference as an error, and VREF dipped for about 20 µs during start-up. With the body on VDD the gate-to-body capacitance (about 4.7 pF a side) couples the supply into VA and VB instead, and through the same unequal impedances it set PSRR at 22 dB. RX in series with M2's gate makes up the difference, Z_B − Z_A. Both impedances are the PNPs' emitter resistance VT/I in parallel with resistor strings, and because the core current is PTAT, VT/I is R0/ln 24 at every temperature, so a fixed count of units (3.25) matches them over temperature and process. SWR shorts RX while the start-up window is open, because RX and the gate capacitance would slow the pair there. The charge, impedance, capacitance and PSRR figures of this paragraph come from ngspice probes at tt and 27 °C made during the redesign, which are not kept in the tree.
 
-The start-up holds a window open while C1's node c is low. In the window, KS feeds a third-size VG copy (MPK) into RF, so vc is a copy of the core current, and a comparator compares vc with VAT, the tap four units above VSS on R1a. Its inputs are one SA unit on VAT against nine SB units on vc, so it trips at vc = VAT + n·VT·ln 9. While vc is below that level the comparator's output db is high, the kick MS pulls VG down and MQ holds c low. Once the core current is above that floor (0.82 to 0.92 of its final value over the corners and temperatures, in a dc sweep of VG with the amplifier removed, a probe that is not kept), db falls, the loop finishes the start and CH, a six-gate VG copy, charges c. When c is high, KS, the comparator's tail SW and the kick are off, SR holds db low, and cn (c through the inverter INP, INN) opens SWR. After start the block carries leakage only. At 0 V of supply nothing empties c below about a diode drop, so a second ramp finds it at 0.14 to 0.34 V, and the start-up works from there because the comparator's tail is on for c well below VDD minus its threshold. Every device's body sits on its rail.
+The start-up holds a window open while C1's node c is low. In the window, KS feeds a third-size VG copy (MPK) into RF, so vc is a copy of the core current, and a comparator compares vc with VAT, the tap four units above VSS on R1a. Its inputs are one SA unit on VAT against nine SB units on vc, so it trips at vc = VAT + n·VT·ln 9. While vc is below that level the comparator's output db is high, the kick MS pulls VG down and MQ holds c low. Once the core current is above that floor (0.82 to 0.92 of its final value over the corners and temperatures, in a dc sweep of VG with the amplifier removed, a probe that is not kept), db falls, the loop finishes the start and CH, a six-gate VG copy, charges c. When c is high, KS, the comparator's tail SW and the kick are off, SR holds db low, and cn (c through the inverter INP, INN) opens SWR. After start the block carries leakage only. At 0 V of supply nothing empties c below about a diode drop, so after 50 µs at 0 V a second ramp finds it at 0.14 to 0.34 V, and the start-up works from there because the comparator's tail is on for c well below VDD minus its threshold. A shorter interruption or a dip leaves c higher, and the core then stays dead (Open points). Every device's body sits on its rail.
 
 ## Benches
 
@@ -201,7 +201,7 @@ Not run: the forced offset at ff, sf and fs or at 125 °C, and mismatch at any o
 
 ## Open points
 
-- A supply interruption shorter than the bench's 50 µs leaves C1 higher than a full off time does, and at some corners the core then stays dead (design review case A1). In scratch runs (not kept) the core stayed dead after 2 µs off at sf and ff and -40 °C and after 2, 5 and 20 µs off at ss and 125 °C, and a discharge device that fixed those cases leaked too much after start to be taken. Driving SW's gate from a second inverter on cn instead of from c restarted every such case in a later scratch study, and is the candidate fix (design review case A1).
+- The start-up row is missed after a supply dip or a short interruption (design review case A1). Nothing empties C1's node c below the level that the supply falls to, so c is partly charged when the supply comes back, SR holds the kick off, and the core stays where VA equals VB with both PNPs off. A dip of the supply that stays above 0 V, short or long, followed by a 10 µs ramp back, leaves the core dead far past 100 µs at -40 °C on every corner and at 27 °C on tt and ss, and a short interruption to 0 V does so at tt and 27 °C too. The startup bench ramps only from 0 V and again after 50 µs at 0 V, so it does not show this. This is failing, not fixed.
 - The release error, the idle current and the static bench's nodesets read inner nodes and device currents by their schematic names, which the extracted layout will not carry (design review case S3).
 - A state in which the kick never lets go would sit near 0.9 of the final VREF and pass every bench's life check. No run has found it, and no bench looks for it (design review case A6).
 - The loop bench runs at 1.8 V with RX in circuit only (design review case A11).

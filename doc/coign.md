@@ -110,7 +110,7 @@ signoff simulates the kit's scalable model of the combined model set, so the han
 
 R = 2000 Ω · (L − 0.0592) / W' + 2 · 188.2 Ω·µm / (W' + 1.41)
 
-with W' = W − 0.056 − 0.0672 · max(0.69 − W, 0) in µm. One 0.35 by 10 µm segment is 73.55 kΩ, so R0 of r (four segments) is 294.19 kΩ. The body has a first-order temperature coefficient of −2.47e-3 /K at 25 °C in this model. The benches of the array cases put 1 V across every resistor and report R0 in kΩ and each other resistor against R0. tests/res.tcl also simulates R0 of r from Magic's extraction in ngspice at tt and 27 °C and compares it with this hand value.
+with W' = W − 0.056 − 0.0672 · max(0.69 − W, 0) in µm. One 0.35 by 10 µm segment is 73.55 kΩ, so R0 of r (four segments) is 294.19 kΩ. The body has a first-order temperature coefficient of −2.47e-3 /K at 25 °C in this model, but ngspice does not apply it, because the kit writes the body as an expression of its own voltage, so a segment is flat over temperature in simulation. The benches of the array cases put 1 V across every resistor and report R0 in kΩ and each other resistor against R0. tests/res.tcl also simulates R0 of r from Magic's extraction in ngspice at tt and 27 °C and compares it with this hand value.
 
 ## MOS rows: coign::device, coign::pair and coign::mirror
 
