@@ -397,7 +397,7 @@ The status column says what was then run.
      - Covered by
      - Status
    * - A1
-     - A short supply interruption at ss or sf and -40 °C, or at tt and 27 °C, or a dip that stays above 0 V at -40 °C on every corner or at 27 °C on tt and ss, leaves C1's node about a diode above the dead rail or near the dip's level, gate coupling lifts it further on the next ramp, and near 0.9 V the comparator's tail is off while SR holds the kick off, so the core stays dead.
+     - A short supply interruption (sf or ff at -40 °C, ss at 125 °C, tt at 27 °C) or a dip that stays above 0 V (every corner at -40 °C, tt and ss at 27 °C) leaves C1's node partly charged, gate coupling lifts it further on the next ramp, and near 0.9 V the comparator's tail is off while SR holds the kick off, so the core stays dead.
      - Serious
      - Re-arm C1 while the core is off, or keep the comparator working with C1 partly charged.
      - A power-cycle run with off times of 1 to 50 µs and dips to 0.5 and 1.0 V, at the worst corners and both temperature ends.

@@ -201,7 +201,7 @@ Not run: the forced offset at ff, sf and fs or at 125 °C, and mismatch at any o
 
 ## Open points
 
-- The start-up row is missed after a supply dip or a short interruption (design review case A1). Nothing empties C1's node c below the level that the supply falls to, so c is partly charged when the supply comes back, SR holds the kick off, and the core stays where VA equals VB with both PNPs off. A dip of the supply that stays above 0 V, short or long, followed by a 10 µs ramp back, leaves the core dead far past 100 µs at -40 °C on every corner and at 27 °C on tt and ss, and a short interruption to 0 V does so at tt and 27 °C too. The startup bench ramps only from 0 V and again after 50 µs at 0 V, so it does not show this. This is failing, not fixed.
+- The start-up row is missed after a supply dip or a short interruption (design review case A1). Nothing empties C1's node c when the supply falls: it stays near the low level, or about a diode drop above 0 V, so c is partly charged when the supply comes back, SR holds the kick off, and the core stays where VA equals VB with both PNPs off. A dip of the supply that stays above 0 V, short or long, followed by a 10 µs ramp back, leaves the core dead far past 100 µs at -40 °C on every corner and at 27 °C on tt and ss, and a short interruption to 0 V does so at tt and 27 °C too. The startup bench ramps only from 0 V and again after 50 µs at 0 V, so it does not show this. This is failing, not fixed.
 - The release error, the idle current and the static bench's nodesets read inner nodes and device currents by their schematic names, which the extracted layout will not carry (design review case S3).
 - A state in which the kick never lets go would sit near 0.9 of the final VREF and pass every bench's life check. No run has found it, and no bench looks for it (design review case A6).
 - The loop bench runs at 1.8 V with RX in circuit only (design review case A11).
